@@ -15,6 +15,7 @@ namespace eval sehold {
         sehold_fill_4  {fill 4} \
         sehold_tap     {tap  2} \
         sehold_acff_x1 {acff 23} \
+        sehold_tgff_x1 {tgff 23} \
     ]
 }
 

@@ -158,6 +158,10 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}}} {
         }
     }
     # contact strips: rail columns run to their rail, others are routed
+    set gatenets [dict create]
+    foreach row {n p} {
+        if {[info exists gates($row)]} { foreach gt $gates($row) { dict set gatenets [lindex $gt 0] 1 } }
+    }
     foreach key [array names colnet] {
         lassign [split $key ,] row k
         set net $colnet($key)
@@ -170,7 +174,22 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}}} {
         } elseif {$net in {VSS VDD}} {
             fail "$name: $net column in the $row row"
         }
-        lappend fixed [list $net m1 [nm [expr {$c-0.13}]] [nm $ylo] [nm [expr {$c+0.13}]] [nm $yhi]]
+        # a stack node (one column, no gate, no pin: XN in a clocked
+        # keeper) keeps only its contact strip; widen that strip over the
+        # neighbouring gates' poly until it holds the Metal1 minimum area
+        # (M1.d 0.09 um2)
+        set hw 0.13
+        if {$net ni {VSS VDD} && ![dict exists $gatenets $net]} {
+            set ncol 0
+            foreach kk [array names colnet] { if {$colnet($kk) eq $net} { incr ncol } }
+            set ispin 0
+            foreach p $pins { if {[lindex $p 0] eq $net} { set ispin 1 } }
+            if {$ncol == 1 && !$ispin && 2*$hw*($yhi-$ylo) < 0.09} {
+                set hw [expr {ceil(0.09 / ($yhi-$ylo) / 2.0 / 0.005) * 0.005}]
+                rect metal1 [expr {$c-$hw}] $ylo [expr {$c+$hw}] $yhi
+            }
+        }
+        lappend fixed [list $net m1 [nm [expr {$c-$hw}]] [nm $ylo] [nm [expr {$c+$hw}]] [nm $yhi]]
     }
     # rails
     lappend fixed [list VSS m1 0 -240 [nm $W] 240] [list VDD m1 0 4800 [nm $W] 5280]
@@ -259,4 +278,41 @@ proc sehold::acff {name nsites} {
         {10.46 -0.10 10.66 5.14}
     }
     ff_build $name $nsites 0.72 [acff_rows] $pins $keep {DB DBB M MB N1 N2 S SB CLK D Q}
+}
+
+# ---------------------------------------------------------------------------
+# TGFF: 24 transistors, see cdl/sehold_tgff_x1.cdl and docs/flops.md.
+# Columns: input inverter, master TG, master keeper and I1 in one diffusion
+# chain (0-5); the clock inverters (7-9) with the CLK pad on the clock
+# column 10 (CLK pin 5.76); slave TG, slave keeper and I2 (12-16); output
+# inverter (18-19). Columns 6, 11 and 17 are left empty for the wiring.
+# Poly never crosses the channel (the ptap/ntap ring segments run there):
+# every gate has its own pad in its row.
+proc sehold::tgff_rows {} {
+    set n {
+        {0  0.42 {VSS D/l DB CB/bar M CP/band XN MB/bar VSS M/bar MB}}
+        {7  0.42 {CP CB/bar VSS CLK/c10 CB}}
+        {12 0.42 {MB CP/band S CB/band YN SB/bar VSS S/bar SB}}
+        {18 0.74 {VSS SB/l Q}}
+    }
+    set p {
+        {0  0.55 {VDD D/l DB CP/bar M CB/band XP MB/bar VDD M/bar MB}}
+        {7  0.55 {CP CB/bar VDD CLK/c10 CB}}
+        {12 0.55 {MB CB/band S CP/band YP SB/bar VDD S/bar SB}}
+        {18 1.12 {VDD SB/l Q}}
+    }
+    return [dict create n $n p $p]
+}
+proc sehold::tgff {name nsites} {
+    set pins {
+        {D   0.48  1.375 3.245 input}
+        {CLK 5.76  1.375 3.245 input}
+        {Q   10.56 1.91  2.71  output}
+    }
+    set keep {
+        {0.38 -0.10 0.58 5.14}
+        {5.66 1.20 5.86 3.42}
+        {10.46 -0.10 10.66 5.14}
+    }
+    ff_build $name $nsites 0.72 [tgff_rows] $pins $keep {CB CP DB M MB S SB XN XP YN YP CLK D Q}
 }
