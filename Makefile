@@ -7,7 +7,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 KPY     := /opt/eda/bin/python
 B       := build
 CELLS   := $(shell tclsh tcl/list_cells.tcl)
-SRC     := tcl/template.tcl tcl/build.tcl $(wildcard cells/*.tcl)
+SRC     := tcl/template.tcl tcl/build.tcl tcl/route.tcl $(wildcard cells/*.tcl)
 export PDK_ROOT
 
 .PHONY: all cells lef test clean
@@ -21,8 +21,9 @@ cells: $(CELLS:%=$(B)/gds/%.gds)
 $(B)/gds/%.gds: $(SRC)
 	@mkdir -p $(B)/log
 	@echo "[build] $*"
-	@SEHOLD_CELL=$* SEHOLD_BUILD=$(abspath $(B)) $(MAGIC) tcl/build.tcl > $(B)/log/$*.build.log 2>&1 \
-	  || { grep -A3 '^ERROR' $(B)/log/$*.build.log >&2; exit 1; }
+	@t0=$$(date +%s); SEHOLD_CELL=$* SEHOLD_BUILD=$(abspath $(B)) $(MAGIC) tcl/build.tcl > $(B)/log/$*.build.log 2>&1 \
+	  || { grep -A3 '^ERROR' $(B)/log/$*.build.log >&2; exit 1; }; \
+	  echo "[build] $* done in $$(( $$(date +%s) - t0 )) s"
 
 $(B)/gds/sehold.gds: $(CELLS:%=$(B)/gds/%.gds) scripts/gds_merge.py
 	$(KPY) scripts/gds_merge.py $@ $(CELLS:%=$(B)/gds/%.gds)

@@ -16,6 +16,10 @@ namespace eval sehold {
         sehold_tap     {tap  2} \
         sehold_acff_x1 {acff 23} \
         sehold_tgff_x1 {tgff 23} \
+        sehold_sync2_acff {sync 42 acff 2} \
+        sehold_sync3_acff {sync 61 acff 3} \
+        sehold_sync2_tgff {sync 42 tgff 2} \
+        sehold_sync3_tgff {sync 61 tgff 3} \
     ]
 }
 

@@ -39,10 +39,17 @@ proc sehold::ff_pad {x yc mw mh} {
 
 # Build one flip-flop-like cell from rows, pins and keep-outs.
 #   rows:  dict n {chains} p {chains}
-#   pins:  list of {NAME x y0 y1 dir}   (Metal1 strips on the 0.48 um grid)
+#   pins:  list of {NAME x y0 y1 dir}   (Metal1 strips on the 0.48 um grid;
+#          dir "strap": an unlabelled strip of net NAME, anywhere)
 #   keep:  list of {x0 y0 x1 y1} um where no Metal2 may be drawn (pin access)
 #   x0:    x of contact column 0 (um)
-proc sehold::ff_build {name nsites x0 rows pins keep {order {}}} {
+#   m3:    list of {NETS XS Y ?M2Y0 M2Y1?}: a Metal3 bar at height Y joining via stacks
+#          (via1 + via2) at the x values XS; the Metal1 landing at XS(i) is
+#          net NETS(i) for the router (a later stage's clock, routed inside
+#          its stage as a net of its own, joined to CLK only on Metal3)
+#   regions: list of {X0 X1 NETS}: route NETS inside x X0..X1 (um), one
+#          region after another (default: all nets over the whole cell)
+proc sehold::ff_build {name nsites x0 rows pins keep {order {}} {m3 {}} {regions {}}} {
     variable NACT_TOP; variable PACT_BOT; variable NBAR; variable PBAR; variable H
     variable L; variable F_PITCH; variable width; variable FF_LEVELS; variable cellname
     begin $name $nsites
@@ -196,10 +203,48 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}}} {
     # pins
     foreach p $pins {
         lassign $p pn px py0 py1 dir
+        if {$dir eq "strap"} {
+            # an unlabelled Metal1 strip of a net (a second stage's clock
+            # column joining its two clock pads); anywhere, no pin
+            vstrip $px $py0 $py1
+            lappend fixed [list $pn m1 [nm [expr {$px-0.13}]] [nm $py0] [nm [expr {$px+0.13}]] [nm $py1]]
+            continue
+        }
         if {abs($px - [grid $px]) > 1e-6} { fail "$name: pin $pn at x=$px is off the 0.48 um grid" }
         vstrip $px $py0 $py1
         label_pin $pn [expr {$px-0.13}] $py0 [expr {$px+0.13}] $py1 signal $dir
         lappend fixed [list $pn m1 [nm [expr {$px-0.13}]] [nm $py0] [nm [expr {$px+0.13}]] [nm $py1]]
+    }
+    # Metal3 joins: via stacks are fixed shapes of their stage's net
+    foreach j $m3 {
+        lassign $j jnets jxs jy m2y0 m2y1
+        if {$m2y0 eq ""} { set m2y0 [expr {$jy-0.25}]; set m2y1 [expr {$jy+0.25}] }
+        if {0.29 * ($m2y1 - $m2y0) < 0.144 - 1e-9 || $m2y0 > $jy - 0.145 || $m2y1 < $jy + 0.145} {
+            fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 must enclose the via at $jy and hold 0.144 um2"
+        }
+        foreach jn $jnets jx $jxs {
+            lappend fixed [list $jn m1 [nm [expr {$jx-0.16}]] [nm [expr {$jy-0.145}]] [nm [expr {$jx+0.16}]] [nm [expr {$jy+0.145}]]]
+            # the stack's Metal2 and cut only block (they join nothing the
+            # router needs)
+            lappend fixed [list _stack m2 [nm [expr {$jx-0.145}]] [nm $m2y0] [nm [expr {$jx+0.145}]] [nm $m2y1]]
+            lappend fixed [list _stack cut [nm [expr {$jx-0.095}]] [nm [expr {$jy-0.095}]] [nm [expr {$jx+0.095}]] [nm [expr {$jy+0.095}]]]
+            rect metal1 [expr {$jx-0.16}] [expr {$jy-0.145}] [expr {$jx+0.16}] [expr {$jy+0.145}]
+            # Metal2 landing 0.29 wide from M2Y0 to M2Y1 (M2.d 0.144 um2)
+            rect metal2 [expr {$jx-0.145}] $m2y0 [expr {$jx+0.145}] $m2y1
+            rect metal3 [expr {$jx-0.145}] [expr {$jy-0.145}] [expr {$jx+0.145}] [expr {$jy+0.145}]
+            rect via1 [expr {$jx-0.10}] [expr {$jy-0.10}] [expr {$jx+0.10}] [expr {$jy+0.10}]
+            rect via2 [expr {$jx-0.10}] [expr {$jy-0.10}] [expr {$jx+0.10}] [expr {$jy+0.10}]
+        }
+        set xa [tcl::mathfunc::min {*}$jxs]; set xb [tcl::mathfunc::max {*}$jxs]
+        rect metal3 [expr {$xa-0.145}] [expr {$jy-0.10}] [expr {$xb+0.145}] [expr {$jy+0.10}]
+        # the bar is part of the first net's pin (a block reaches CLK on
+        # Metal3 as well as on the Metal1 strip)
+        set jn0 [lindex $jnets 0]
+        foreach p $pins {
+            if {[lindex $p 0] eq $jn0 && [lindex $p 4] ne "strap"} {
+                label_pin $jn0 [expr {$xa-0.145}] [expr {$jy-0.10}] [expr {$xb+0.145}] [expr {$jy+0.10}] signal [lindex $p 4] metal3
+            }
+        }
     }
     foreach kb $keep {
         lassign $kb a b c d
@@ -222,24 +267,54 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}}} {
     set xg [expr {[nm $x0] % 255}]
     if {$xg < 250} { set xg [expr {$xg + 255}] }
     set ni [expr {int(([nm $W] - $xg) / 255) + 1}]
+    if {![llength $regions]} { set regions [list [list 0 $W $order]] }
+    set shapes {}; set log {}; set done {}
+    foreach reg $regions {
+        # one region at a time (a synchroniser stage): its own nets are
+        # routed inside its x range; every other shape, routed before or
+        # not, is an obstacle
+        lassign $reg rx0 rx1 rnets
+        route::setup $xg $ni $FF_LEVELS [nm $rx0] [nm $rx1]
+        foreach f [concat $fixed $done] {
+            set net [lindex $f 0]
+            if {$net ni $rnets && $net ni {VSS VDD}} { lset f 0 _obs }
+            route::fixed {*}$f
+        }
+        if {[info exists ::env(SEHOLD_ROUTE_DUMP)]} {
+            set fh [open $::env(SEHOLD_ROUTE_DUMP)[expr {[llength $regions] > 1 ? "_[llength $log]" : ""}] w]
+            puts $fh [list route::setup $xg $ni $FF_LEVELS [nm $rx0] [nm $rx1]]
+            foreach f $route::fixed { puts $fh [concat route::fixed $f] }
+            close $fh
+        }
+        set rt0 [::tcl::clock::milliseconds]
+        if {[catch {route::solve_multi $rnets 150 [list sehold::m1e_sol [concat $fixed $done]]} sol]} { fail "$name: [expr {[llength $regions] > 1 ? "x [r $rx0]..[r $rx1]: " : ""}]$sol" }
+        set rs [route::shapes $sol]
+        set shapes [concat $shapes $rs]
+        foreach sh $rs {
+            if {[lindex $sh 1] eq "via"} {
+                lassign $sh n - a b c d
+                set cx [expr {($a+$c)/2}]; set cy [expr {($b+$d)/2}]
+                lappend done [list $n cut [expr {$cx-95}] [expr {$cy-95}] [expr {$cx+95}] [expr {$cy+95}]]
+            } else { lappend done $sh }
+        }
+        set tries [llength [lsearch -all $route::LOG "try *"]]
+        lappend log "region [r $rx0]..[r $rx1]: [lindex $route::LOG end]"
+        puts "route: $name x [r $rx0]..[r $rx1]: [llength $rnets] nets in [expr {([::tcl::clock::milliseconds]-$rt0)/1000.0}] s, try $tries ([lindex $route::LOG [expr {$tries-1}]])"
+        flush stdout
+    }
+    # bridges see every fixed shape under its own net
     route::setup $xg $ni $FF_LEVELS 0 [nm $W]
     foreach f $fixed { route::fixed {*}$f }
-    if {[info exists ::env(SEHOLD_ROUTE_DUMP)]} {
-        set fh [open $::env(SEHOLD_ROUTE_DUMP) w]
-        puts $fh [list route::setup $xg $ni $FF_LEVELS 0 [nm $W]]
-        foreach f $fixed { puts $fh [concat route::fixed $f] }
-        close $fh
-    }
-    if {[catch {route::solve_multi $order} sol]} { fail "$name: $sol" }
-    set shapes [route::shapes $sol]
     set shapes [concat $shapes [route::bridges $shapes]]
+    # M1.e on the finished wiring (the router's check already holds it)
+    if {[catch {m1e_check $fixed $shapes} why]} { fail "$name: $why" }
     foreach s $shapes {
         lassign $s net ly a b c d
         set lay [dict get {m1 metal1 m2 metal2 via via1} $ly]
         box [expr {$a/1000.0}] [expr {$b/1000.0}] [expr {$c/1000.0}] [expr {$d/1000.0}]
         paint $lay
     }
-    variable ff_log $route::LOG
+    variable ff_log $log
 }
 
 # ---------------------------------------------------------------------------
@@ -316,3 +391,28 @@ proc sehold::tgff {name nsites} {
     }
     ff_build $name $nsites 0.72 [tgff_rows] $pins $keep {CB CP DB M MB S SB XN XP YN YP CLK D Q}
 }
+
+# M1.e: Metal1 closer than 0.22 um to the wide VSS rail (a band pad, via
+# landing or wire at the bottom band, 0.18-0.195 um away) may run beside it
+# for at most 1.0 um. The kit deck measures each bottom edge of the merged
+# Metal1: shapes whose bottom edges lie at the same height and touch form one
+# edge (a wire at 0.435 and the pads at 0.42 it joins are separate edges).
+proc sehold::m1e_check {fixed shapes} {
+    set iv [dict create]
+    foreach s [concat $shapes $fixed] {
+        lassign $s net ly a b c d
+        if {$ly eq "m1" && $b > 240 && $b < 460} { dict lappend iv $b [list $a $c] }
+    }
+    dict for {y l} $iv {
+        set cur {}
+        foreach v [concat [lsort -integer -index 0 $l] [list {1000000000 1000000000}]] {
+            lassign $v a c
+            if {$cur ne "" && $a <= [lindex $cur 1]} { lset cur 1 [expr {max([lindex $cur 1], $c)}]; continue }
+            if {$cur ne "" && [lindex $cur 1] - [lindex $cur 0] > 1000} {
+                error "Metal1 runs [expr {([lindex $cur 1]-[lindex $cur 0])/1000.0}] um beside the VSS rail at x=[expr {[lindex $cur 0]/1000.0}] (M1.e allows 1.0 um)"
+            }
+            set cur $v
+        }
+    }
+}
+proc sehold::m1e_sol {fixed sol} { m1e_check $fixed [route::shapes $sol] }

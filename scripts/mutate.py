@@ -40,7 +40,7 @@ usage: /opt/eda/bin/python scripts/mutate.py COMMAND ...
         0.30: more than a 0.26 um pin strip, so the RECT leaves its shape;
         a rail RECT then sticks out of the cell's end).
   drcpack  LIB.gds OUT.gds MANIFEST CELL...
-        one GDS (top cell mut_drc) holding, 20 um apart, each CELL as drawn
+        one GDS (top cell mut_drc) holding, 20 um apart (columns wider for wide cells), each CELL as drawn
         and its spacing-damaged copies CELL_mut_M1 / CELL_mut_GatPoly (where
         the cell has such a pair). MANIFEST, one line per placement:
           orig CELL - CELL  <cell bbox, local> <bbox in mut_drc>
@@ -510,13 +510,19 @@ def cmd_drcpack(a):
     ly.read(src)
     dbu = ly.dbu
     top = ly.create_cell("mut_drc")
-    step = round(20.0 / dbu)
-    rows = []
-    y = 0
+    # columns at least 20 um apart and 10 um clear of the widest cell
+    wmax = 0
     for name in cells:
         c = ly.cell(name)
         if c is None:
             die(f"cell '{name}' is not in {src}")
+        wmax = max(wmax, c.bbox().width())
+    step = max(round(20.0 / dbu), wmax + round(10.0 / dbu))
+    ystep = round(20.0 / dbu)
+    rows = []
+    y = 0
+    for name in cells:
+        c = ly.cell(name)
         x = 0
         top.insert(db.CellInstArray(c.cell_index(), db.Trans(x, y)))
         rows.append(f"orig {name} - {name} {box_um(c.bbox(), dbu)} {box_um(c.bbox().moved(x, y), dbu)}")
@@ -540,7 +546,7 @@ def cmd_drcpack(a):
             top.insert(db.CellInstArray(d.cell_index(), db.Trans(x, y)))
             rows.append(f"damage {name} {RULE[layer]} {d.name} {box_um(res[0], dbu)} "
                         f"{box_um(res[0].moved(x, y), dbu)} # {res[1]}")
-        y += step
+        y += ystep
     opt = db.SaveLayoutOptions()
     opt.add_cell(top.cell_index())
     tmp = out + ".tmp.gds"

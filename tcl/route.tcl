@@ -29,6 +29,7 @@ namespace eval route {
     variable LAND 145   ;# half size of via1 landings on Metal2 (and Metal1 in y)
     variable LAND1X 160 ;# half width of via1 landings on Metal1 (0.32 x 0.29: M1.d area)
     variable CUT 95     ;# half size of the via1 cut
+    variable BANDUP 25  ;# Metal1 wire at level 0 drawn this much shorter at its bottom (M1.e)
     variable SP [dict create m1 180 m2 210 cut 220]
     variable COST [dict create h1 1.0 v1 2.0 h2 2.5 v2 3.0 via 4.0 n1 0.0 n2 0.0]
 }
@@ -54,13 +55,21 @@ proc route::y {l} { variable YL; lindex $YL $l }
 
 # rectangles of a resource: list of {layer x0 y0 x1 y1}
 proc route::rects {res} {
-    variable W1; variable W2; variable LAND; variable CUT; variable LAND1X
+    variable W1; variable W2; variable LAND; variable CUT; variable LAND1X; variable BANDUP
     lassign [split $res ,] t i l
     set x [x $i]; set y [y $l]
     switch $t {
-        n1 { return [list [list m1 [expr {$x-$W1}] [expr {$y-$W1}] [expr {$x+$W1}] [expr {$y+$W1}]]] }
+        n1 {
+            # at the bottom band (level 0) a wire keeps 0.22 um from the wide
+            # VSS rail (M1.e, any run length): drawn 0.025 um higher
+            set lo [expr {$l == 0 ? $y - $W1 + $BANDUP : $y - $W1}]
+            return [list [list m1 [expr {$x-$W1}] $lo [expr {$x+$W1}] [expr {$y+$W1}]]]
+        }
         n2 { return [list [list m2 [expr {$x-$W2}] [expr {$y-$W2}] [expr {$x+$W2}] [expr {$y+$W2}]]] }
-        h1 { return [list [list m1 [expr {$x-$W1}] [expr {$y-$W1}] [expr {[x [expr {$i+1}]]+$W1}] [expr {$y+$W1}]]] }
+        h1 {
+            set lo [expr {$l == 0 ? $y - $W1 + $BANDUP : $y - $W1}]
+            return [list [list m1 [expr {$x-$W1}] $lo [expr {[x [expr {$i+1}]]+$W1}] [expr {$y+$W1}]]]
+        }
         v1 { return [list [list m1 [expr {$x-$W1}] [expr {$y-$W1}] [expr {$x+$W1}] [expr {[y [expr {$l+1}]]+$W1}]]] }
         h2 { return [list [list m2 [expr {$x-$W2}] [expr {$y-$W2}] [expr {[x [expr {$i+1}]]+$W2}] [expr {$y+$W2}]]] }
         v2 { return [list [list m2 [expr {$x-$W2}] [expr {$y-$W2}] [expr {$x+$W2}] [expr {[y [expr {$l+1}]]+$W2}]]] }
@@ -378,11 +387,14 @@ proc route::route_net {net} {
 
 # Solve with a few deterministic restarts (negotiation parameters and net
 # order); the first conflict-free result wins.
-proc route::solve_multi {order {maxit 150}} {
+# CHECK (optional) is a command called with a conflict-free solution; an
+# error from it rejects that solution and the next try goes on.
+proc route::solve_multi {order {maxit 150} {check ""}} {
     variable P_PF0; variable P_PFG; variable P_PFMAX; variable P_HINC; variable LOG
     set tries {
         {0.5 1.1 8 0.4 0} {0.3 1.05 3 0.3 0} {0.5 1.1 8 0.4 1} {1 1.1 20 1 0}
-        {0.3 1.05 3 0.3 2} {0.5 1.1 8 0.4 3}
+        {0.3 1.05 3 0.3 2} {0.5 1.1 8 0.4 3} {0.3 1.05 3 0.3 1} {0.5 1.1 8 0.4 2}
+        {0.3 1.05 3 0.3 3} {0.5 1.1 8 0.4 4} {0.3 1.05 3 0.3 4} {0.5 1.1 8 0.4 5}
     }
     set all {}
     foreach t $tries {
@@ -390,6 +402,10 @@ proc route::solve_multi {order {maxit 150}} {
         set o $order
         for {set k 0} {$k < $rot} {incr k} { set o [concat [lrange $o 1 end] [lindex $o 0]] }
         if {![catch {solve $o $maxit} sol]} {
+            if {$check ne "" && [catch {{*}$check $sol} why]} {
+                lappend all "try [list $t]: rejected: $why"
+                continue
+            }
             lappend all "try [list $t]: [lindex $LOG end]"
             set LOG [concat $all $LOG]
             return $sol
@@ -512,6 +528,29 @@ proc route::bridges {shapes} {
                 # diagonal near-miss: fill the corner box
                 set x0 [expr {min($ax1,$bx1)}]; set x1 [expr {max($ax0,$bx0)}]
                 set y0 [expr {min($ay1,$by1)}]; set y1 [expr {max($ay0,$by0)}]
+            }
+            # a bridge narrower than the layer's minimum width would leave a
+            # neck (M1.a / M2.a; two via landings at diagonal neighbours of
+            # the band and N-row levels): run one shape's full width across
+            # the gap and over the other instead, whichever keeps its spacing
+            # to every other net
+            set mw [dict get {m1 160 m2 200} $ly]
+            set cands {}
+            if {$gx <= 0 && $x1 - $x0 < $mw} {
+                set ylo [expr {min($ay0,$by0)}]; set yhi [expr {max($ay1,$by1)}]
+                set cands [list [list $ax0 $ylo $ax1 $yhi] [list $bx0 $ylo $bx1 $yhi]]
+            }
+            if {$gy <= 0 && $gx > 0 && $y1 - $y0 < $mw} {
+                set xlo [expr {min($ax0,$bx0)}]; set xhi [expr {max($ax1,$bx1)}]
+                set cands [list [list $xlo $ay0 $xhi $ay1] [list $xlo $by0 $xhi $by1]]
+            }
+            foreach cand $cands {
+                set clash 0
+                foreach o $all {
+                    if {[lindex $o 1] ne $ly || [lindex $o 0] eq [lindex $sa 0]} continue
+                    if {[too_close [concat $ly $cand] [lrange $o 1 end]]} { set clash 1; break }
+                }
+                if {!$clash} { lassign $cand x0 y0 x1 y1; break }
             }
             lappend out [list [lindex $sa 0] $ly $x0 $y0 $x1 $y1]
         }

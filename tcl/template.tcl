@@ -106,20 +106,24 @@ proc sehold::frame {{edges 1}} {
 
 # Pins are recorded while drawing and labelled after flattening (the
 # generator's own labels are dropped with its child cells).
-proc sehold::label_pin {name x0 y0 x1 y1 {use signal} {dir inout}} {
+proc sehold::label_pin {name x0 y0 x1 y1 {use signal} {dir inout} {layer metal1}} {
     variable pins
-    lappend pins [list $name $x0 $y0 $x1 $y1 $use $dir]
+    lappend pins [list $name $x0 $y0 $x1 $y1 $use $dir $layer]
 }
 
+# One port per pin name; a name labelled on several shapes (a synchroniser's
+# CLK: the Metal1 pin and the Metal3 bar) is one port with all of them.
 proc sehold::apply_pins {} {
     variable pins
     set idx 0
+    array set pidx {}
     foreach p $pins {
-        lassign $p name x0 y0 x1 y1 use dir
-        incr idx
+        lassign $p name x0 y0 x1 y1 use dir layer
+        if {$layer eq ""} { set layer metal1 }
+        if {![info exists pidx($name)]} { set pidx($name) [incr idx] }
         box [r $x0] [r $y0] [r $x1] [r $y1]
-        label $name c metal1
-        port make $idx
+        label $name c $layer
+        port make $pidx($name)
         port use $use
         port class $dir
     }

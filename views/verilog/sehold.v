@@ -205,3 +205,271 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
   end
 `endif
 endmodule
+
+// 2-stage synchroniser of adaptive-coupling flip-flops (ACFF, single-phase clock): Q follows D
+// after 2 rising CLK edges (a shift register of 2 flops). D is the
+// asynchronous input: a setup or hold violation leaves the first stage
+// unknown (X), which reaches Q 1 edge later (metastability is not modelled
+// beyond that; its resolution is characterised in reports/metastability.md).
+// A CLK pulse-width violation makes every stage X.
+module sehold_sync2_acff (input D, input CLK, output Q);
+  reg [1:0] q;  // q[0]: first stage
+  reg notifier;
+  always @(posedge CLK) q <= {q[0:0], D};
+  always @(notifier) q[0] <= 1'bx;
+  buf (Q, q[1]);
+  specify
+    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+  endspecify
+`ifdef SEHOLD_BEHAV_CHECKS
+  // Behavioural timing checks for simulators that do not run the specify
+  // block's $setup/$hold/$width (Icarus Verilog): a violation prints a
+  // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
+  // Limits copied from the specify block by `make verilog-delays` (a limit
+  // of 0 means the Liberty value is <= 0: no such violation can happen).
+  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_HOLD = 0.000;      // = $hold
+  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
+  reg bad_r, bad_w;
+  always @(D) begin
+    if ($realtime - t_cr < T_HOLD) begin
+      $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_HOLD, $realtime);
+      q[0] <= 1'bx;
+    end
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    bad_r = 1'b0; bad_w = 1'b0;
+    if ($realtime - t_d < T_SETUP) begin
+      $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_d, T_SETUP, $realtime);
+      bad_r = 1'b1;
+    end
+    if ($realtime - t_cf < T_WIDTH_LO) begin
+      $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cf, T_WIDTH_LO, $realtime);
+      bad_w = 1'b1;
+    end
+    t_cr = $realtime;
+    // #0: after this edge's own q <= D (inactive region before the NBA region)
+    if (bad_r) #0 q[0] <= 1'bx;
+    if (bad_w) #0 q <= {2{1'bx}};
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_cr < T_WIDTH_HI) begin
+      $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_WIDTH_HI, $realtime);
+      q <= {2{1'bx}};
+    end
+    t_cf = $realtime;
+  end
+`endif
+endmodule
+
+// 3-stage synchroniser of adaptive-coupling flip-flops (ACFF, single-phase clock): Q follows D
+// after 3 rising CLK edges (a shift register of 3 flops). D is the
+// asynchronous input: a setup or hold violation leaves the first stage
+// unknown (X), which reaches Q 2 edges later (metastability is not modelled
+// beyond that; its resolution is characterised in reports/metastability.md).
+// A CLK pulse-width violation makes every stage X.
+module sehold_sync3_acff (input D, input CLK, output Q);
+  reg [2:0] q;  // q[0]: first stage
+  reg notifier;
+  always @(posedge CLK) q <= {q[1:0], D};
+  always @(notifier) q[0] <= 1'bx;
+  buf (Q, q[2]);
+  specify
+    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+  endspecify
+`ifdef SEHOLD_BEHAV_CHECKS
+  // Behavioural timing checks for simulators that do not run the specify
+  // block's $setup/$hold/$width (Icarus Verilog): a violation prints a
+  // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
+  // Limits copied from the specify block by `make verilog-delays` (a limit
+  // of 0 means the Liberty value is <= 0: no such violation can happen).
+  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_HOLD = 0.000;      // = $hold
+  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
+  reg bad_r, bad_w;
+  always @(D) begin
+    if ($realtime - t_cr < T_HOLD) begin
+      $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_HOLD, $realtime);
+      q[0] <= 1'bx;
+    end
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    bad_r = 1'b0; bad_w = 1'b0;
+    if ($realtime - t_d < T_SETUP) begin
+      $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_d, T_SETUP, $realtime);
+      bad_r = 1'b1;
+    end
+    if ($realtime - t_cf < T_WIDTH_LO) begin
+      $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cf, T_WIDTH_LO, $realtime);
+      bad_w = 1'b1;
+    end
+    t_cr = $realtime;
+    // #0: after this edge's own q <= D (inactive region before the NBA region)
+    if (bad_r) #0 q[0] <= 1'bx;
+    if (bad_w) #0 q <= {3{1'bx}};
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_cr < T_WIDTH_HI) begin
+      $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_WIDTH_HI, $realtime);
+      q <= {3{1'bx}};
+    end
+    t_cf = $realtime;
+  end
+`endif
+endmodule
+
+// 2-stage synchroniser of transmission-gate master-slave flip-flops (TGFF): Q follows D
+// after 2 rising CLK edges (a shift register of 2 flops). D is the
+// asynchronous input: a setup or hold violation leaves the first stage
+// unknown (X), which reaches Q 1 edge later (metastability is not modelled
+// beyond that; its resolution is characterised in reports/metastability.md).
+// A CLK pulse-width violation makes every stage X.
+module sehold_sync2_tgff (input D, input CLK, output Q);
+  reg [1:0] q;  // q[0]: first stage
+  reg notifier;
+  always @(posedge CLK) q <= {q[0:0], D};
+  always @(notifier) q[0] <= 1'bx;
+  buf (Q, q[1]);
+  specify
+    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+  endspecify
+`ifdef SEHOLD_BEHAV_CHECKS
+  // Behavioural timing checks for simulators that do not run the specify
+  // block's $setup/$hold/$width (Icarus Verilog): a violation prints a
+  // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
+  // Limits copied from the specify block by `make verilog-delays` (a limit
+  // of 0 means the Liberty value is <= 0: no such violation can happen).
+  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_HOLD = 0.000;      // = $hold
+  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
+  reg bad_r, bad_w;
+  always @(D) begin
+    if ($realtime - t_cr < T_HOLD) begin
+      $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_HOLD, $realtime);
+      q[0] <= 1'bx;
+    end
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    bad_r = 1'b0; bad_w = 1'b0;
+    if ($realtime - t_d < T_SETUP) begin
+      $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_d, T_SETUP, $realtime);
+      bad_r = 1'b1;
+    end
+    if ($realtime - t_cf < T_WIDTH_LO) begin
+      $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cf, T_WIDTH_LO, $realtime);
+      bad_w = 1'b1;
+    end
+    t_cr = $realtime;
+    // #0: after this edge's own q <= D (inactive region before the NBA region)
+    if (bad_r) #0 q[0] <= 1'bx;
+    if (bad_w) #0 q <= {2{1'bx}};
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_cr < T_WIDTH_HI) begin
+      $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_WIDTH_HI, $realtime);
+      q <= {2{1'bx}};
+    end
+    t_cf = $realtime;
+  end
+`endif
+endmodule
+
+// 3-stage synchroniser of transmission-gate master-slave flip-flops (TGFF): Q follows D
+// after 3 rising CLK edges (a shift register of 3 flops). D is the
+// asynchronous input: a setup or hold violation leaves the first stage
+// unknown (X), which reaches Q 2 edges later (metastability is not modelled
+// beyond that; its resolution is characterised in reports/metastability.md).
+// A CLK pulse-width violation makes every stage X.
+module sehold_sync3_tgff (input D, input CLK, output Q);
+  reg [2:0] q;  // q[0]: first stage
+  reg notifier;
+  always @(posedge CLK) q <= {q[1:0], D};
+  always @(notifier) q[0] <= 1'bx;
+  buf (Q, q[2]);
+  specify
+    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+  endspecify
+`ifdef SEHOLD_BEHAV_CHECKS
+  // Behavioural timing checks for simulators that do not run the specify
+  // block's $setup/$hold/$width (Icarus Verilog): a violation prints a
+  // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
+  // Limits copied from the specify block by `make verilog-delays` (a limit
+  // of 0 means the Liberty value is <= 0: no such violation can happen).
+  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_HOLD = 0.000;      // = $hold
+  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
+  reg bad_r, bad_w;
+  always @(D) begin
+    if ($realtime - t_cr < T_HOLD) begin
+      $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_HOLD, $realtime);
+      q[0] <= 1'bx;
+    end
+    t_d = $realtime;
+  end
+  always @(posedge CLK) begin
+    bad_r = 1'b0; bad_w = 1'b0;
+    if ($realtime - t_d < T_SETUP) begin
+      $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_d, T_SETUP, $realtime);
+      bad_r = 1'b1;
+    end
+    if ($realtime - t_cf < T_WIDTH_LO) begin
+      $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cf, T_WIDTH_LO, $realtime);
+      bad_w = 1'b1;
+    end
+    t_cr = $realtime;
+    // #0: after this edge's own q <= D (inactive region before the NBA region)
+    if (bad_r) #0 q[0] <= 1'bx;
+    if (bad_w) #0 q <= {3{1'bx}};
+  end
+  always @(negedge CLK) begin
+    if ($realtime - t_cr < T_WIDTH_HI) begin
+      $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
+               $realtime - t_cr, T_WIDTH_HI, $realtime);
+      q <= {3{1'bx}};
+    end
+    t_cf = $realtime;
+  end
+`endif
+endmodule

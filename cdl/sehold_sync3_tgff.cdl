@@ -1,0 +1,82 @@
+* sehold_sync3_tgff: three-stage synchroniser of TG master-slave flip-flops
+* (cdl/sehold_tgff_x1.cdl per stage, devices suffixed _<stage>, nets NET<stage>).
+* Hand-written from the circuit (docs/flops.md): stages 1 and 2 have no output
+* inverter; stage s+1's input inverter reads stage s's slave node S<s> (= Q of
+* a flop). Each stage has its own clock inverters CB<s>/CP<s>.
+* Stage 1's master (input inverter, master TG, master keeper, I1) is widened
+* to NMOS 0.44 / PMOS 0.80 for a faster regenerative loop (docs/flops.md,
+* first-stage widths).
+.SUBCKT sehold_sync3_tgff D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+* stage 1 (first: meets the asynchronous D)
+MN_C1_1 CB1 CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C1_1 CB1 CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_C2_1 CP1 CB1 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C2_1 CP1 CB1 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I0_1 DB1 D VSS VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MP_I0_1 DB1 D VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN_T1_1 M1 CB1 DB1 VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MP_T1_1 M1 CP1 DB1 VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN_I1_1 MB1 M1 VSS VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MP_I1_1 MB1 M1 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN_K1A_1 XN1 MB1 VSS VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MN_K1B_1 M1 CP1 XN1 VSS sg13_lv_nmos m=1 w=0.44u l=0.13u ng=1
+MP_K1A_1 XP1 MB1 VDD VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MP_K1B_1 M1 CB1 XP1 VDD sg13_lv_pmos m=1 w=0.80u l=0.13u ng=1
+MN_T2_1 S1 CP1 MB1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_T2_1 S1 CB1 MB1 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I2_1 SB1 S1 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I2_1 SB1 S1 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_K2A_1 YN1 SB1 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN_K2B_1 S1 CB1 YN1 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_K2A_1 YP1 SB1 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP_K2B_1 S1 CP1 YP1 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+* stage 2
+MN_C1_2 CB2 CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C1_2 CB2 CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_C2_2 CP2 CB2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C2_2 CP2 CB2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I0_2 DB2 S1 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I0_2 DB2 S1 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_T1_2 M2 CB2 DB2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_T1_2 M2 CP2 DB2 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I1_2 MB2 M2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I1_2 MB2 M2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_K1A_2 XN2 MB2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN_K1B_2 M2 CP2 XN2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_K1A_2 XP2 MB2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP_K1B_2 M2 CB2 XP2 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_T2_2 S2 CP2 MB2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_T2_2 S2 CB2 MB2 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I2_2 SB2 S2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I2_2 SB2 S2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_K2A_2 YN2 SB2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN_K2B_2 S2 CB2 YN2 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_K2A_2 YP2 SB2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP_K2B_2 S2 CP2 YP2 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+* stage 3
+MN_C1_3 CB3 CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C1_3 CB3 CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_C2_3 CP3 CB3 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_C2_3 CP3 CB3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I0_3 DB3 S2 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I0_3 DB3 S2 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_T1_3 M3 CB3 DB3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_T1_3 M3 CP3 DB3 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I1_3 MB3 M3 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I1_3 MB3 M3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_K1A_3 XN3 MB3 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN_K1B_3 M3 CP3 XN3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_K1A_3 XP3 MB3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP_K1B_3 M3 CB3 XP3 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_T2_3 S3 CP3 MB3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_T2_3 S3 CB3 MB3 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_I2_3 SB3 S3 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_I2_3 SB3 S3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_K2A_3 YN3 SB3 VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MN_K2B_3 S3 CB3 YN3 VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
+MP_K2A_3 YP3 SB3 VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MP_K2B_3 S3 CP3 YP3 VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
+MN_IO_3 Q SB3 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP_IO_3 Q SB3 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -41,8 +41,17 @@ Build outputs (never committed) land in `build/`: `build/gds/<cell>.gds`,
 ## Cells
 
 Release 1: `sehold_inv_x1/_x2/_x4`, `sehold_buf_x2/_x8`, `sehold_tiehi`,
-`sehold_tielo`, `sehold_fill_1/_2/_4`, `sehold_tap`; flip-flops and
-synchronisers as they land (see `docs/flops.md`).
+`sehold_tielo`, `sehold_fill_1/_2/_4`, `sehold_tap`; the flip-flops
+`sehold_acff_x1` (single-phase adaptive-coupling, no clock buffer) and
+`sehold_tgff_x1` (transmission-gate master-slave), and the synchronisers
+`sehold_sync2_acff`, `sehold_sync3_acff`, `sehold_sync2_tgff`,
+`sehold_sync3_tgff` (two or three stages in one cell, first stage widened for
+fast resolution). Circuits, placement and widths: `docs/flops.md`.
+
+The synchronisers join their stages' clock columns on Metal3 (a short bar,
+LEF OBS on Metal3); every other cell uses Metal1 and Metal2 only. Cell
+wiring is found by `tcl/route.tcl` at build time; the ACFF synchronisers take
+the longest (several minutes each; `make -j` builds cells in parallel).
 
 A bad cell specification stops the build with an error that names the
 parameter (`tests/bad_input.sh` shows each case); a failed build leaves the

@@ -98,3 +98,102 @@ The clock: the four pass gates sit on both sides of one empty column (the
 "clock column") and their poly runs along the gate bars to a contact on that
 column in each row; the CLK pin is the Metal1 strip joining the two contacts
 down the column. The clock net is therefore one short vertical wire.
+
+## TGFF (`sehold_tgff_x1`)
+
+The conventional positive-edge master-slave flip-flop with transmission gates
+and its own clock inverters (`cdl/sehold_tgff_x1.cdl`, 24 transistors):
+
+| device | type | W (um) | gate | between | role |
+|---|---|---|---|---|---|
+| C1 | N / P | 0.42 / 0.55 | CLK | CB, rail | clock inverter, CB = !CLK |
+| C2 | N / P | 0.42 / 0.55 | CB | CP, rail | clock inverter, CP = CLK buffered |
+| I0 | N / P | 0.42 / 0.55 | D | DB, rail | input inverter |
+| T1 | N + P | 0.42 + 0.55 | CB / CP | DB - M | master TG, transparent at CLK = 0 |
+| I1 | N / P | 0.42 / 0.55 | M | MB, rail | master inverter |
+| K1 | N + N / P + P | 0.42 / 0.55 | MB, CP / MB, CB | M | master keeper: clocked inverter MB -> M, on at CLK = 1 |
+| T2 | N + P | 0.42 + 0.55 | CP / CB | MB - S | slave TG, transparent at CLK = 1 |
+| I2 | N / P | 0.42 / 0.55 | S | SB, rail | slave inverter |
+| K2 | N + N / P + P | 0.42 / 0.55 | SB, CB / SB, CP | S | slave keeper, on at CLK = 0 |
+| IO | N / P | 0.74 / 1.12 | SB | Q, rail | output inverter (X1 drive) |
+
+The keepers are clocked inverters (the clock device next to the held node), so
+a latch is never written against its own keeper. Widths: the kit's minimum
+logic sizing of this template (NMOS 0.42, PMOS 0.55: the same as the ACFF's
+input inverters), X1 output.
+
+Placement (`cells/ff.tcl`, `tgff_rows`): the input inverter, master TG, master
+keeper and I1 share one diffusion chain per row (columns 0-5), the clock
+inverters sit in 7-9 with the CLK pad on the clock column 10 (CLK pin
+x = 5.76, between the rows), the slave chain in 12-16 and the output inverter
+in 18-19; columns 6, 11 and 17 are left empty for the wiring (without them
+the router found no conflict-free wiring at 20 or 22 sites). The stack node
+between a keeper's two devices has no other connection; its contact strip is
+widened over the neighbouring gates to the Metal1 minimum area (M1.d).
+Poly never crosses the channel: the ptap/ntap ring segments run there, and a
+gate across them would form a device on the ring (first tried, KLayout DRC
+flagged it at once).
+
+## Synchronisers (`sehold_sync2_acff`, `sehold_sync3_acff`, `sehold_sync2_tgff`, `sehold_sync3_tgff`)
+
+N flop stages of one style in one cell (`cells/sync.tcl`), one CLK pin, D in,
+Q out, no reset, no scan. Stage s is the flop's own placement shifted right
+by (s-1) x 18 contact columns, its nets renamed NET<s>
+(`cdl/sehold_sync<N>_<style>.cdl` lists the devices per stage). A stage before
+the last has no output inverter: the next stage's input inverter reads its
+slave node S<s>, which carries Q of a flop (Q = !SB = S), so nothing but a
+short wire lies between the stages. The next stage's input arrives on a strip
+where a flop has its D pin.
+
+Clock: every stage has the flop's clock column. The first stage's is the CLK
+pin; a later stage's clock column carries an unlabelled strip of the same
+shape, and the stages' clock columns are joined by a Metal3 bar with via1 +
+via2 stacks (LEF: OBS on Metal3 over the bar). A Metal2 join was tried first:
+the ACFF stage needs Metal2 across its clock column at every routing level
+(its CLK pin blocks Metal1 across the whole column) and did not route with a
+Metal2 trunk at any level. The stack sits where the stage leaves Metal2 free:
+in the ACFF inside the CLK pin's bottom keep-out (via at y = 0.565, Metal2
+landing 0.29 x 0.555 down to y = 0.155), in the TGFF on the channel's lower
+level (y = 2.06).
+
+Wiring: each stage is routed inside its own x range, one stage after the
+other (everything already drawn is an obstacle), with the flop's own net
+order; routing the whole cell at once did not converge.
+
+### First-stage widths
+
+The first stage meets the asynchronous edge; its master latch is what must
+resolve, and its resolution time constant tau is set by the loop's
+transconductance over the capacitance the loop drives: its own gates and
+drains, plus a fixed load (the slave written through the passes, the wiring,
+and in a synchroniser the next stage's input). Widening the loop devices
+raises gm faster than the total capacitance as long as the fixed load is a
+large part of it, so the first stage is widened as far as the template lets
+the device chains grow without changing the placement (a chain with a band
+contact is capped at NMOS 0.44 / PMOS 0.83 um; `cells/ff.tcl`). Later stages
+keep the flop's widths (they see a full clock period to settle).
+
+Measured, not assumed: `bench/meta/meta.tcl` (same method and fit as
+`make metastability`, reports/metastability.md) on the Magic-extracted
+sehold_sync2_* cell, tt 1.2 V 27 C, both D directions, stage 1 observed:
+
+| cell | first-stage master | tau rise / fall (ps) | T0 rise / fall (s) |
+|---|---|---|---|
+| sehold_sync2_tgff | flop widths (N 0.42 / P 0.55) | 76.41 / 75.87 | 1.54e-10 / 3.99e-10 |
+| sehold_sync2_tgff | **N 0.44 / P 0.80** (chosen) | **65.75 / 65.89** | 2.03e-10 / 6.97e-10 |
+| sehold_sync2_acff | flop widths (I1/I2 N 0.42, P chains 0.50) | 82.52 / 101.09 | 4.25e-09 / 5.90e-10 |
+| sehold_sync2_acff | **I1/I2 N 0.74, P chains 0.80** (chosen) | **90.90 / 89.62** | 1.65e-09 / 1.35e-09 |
+
+TGFF: the master chain (input inverter, master TG, master keeper, I1) goes to
+NMOS 0.44 (the CP gate's band contact caps it) and PMOS 0.80 (the PMOS was the
+weak half of the loop): tau falls by 14 % in both directions, which at a 5 ns
+resolution window is a factor exp(5000/65.8 - 5000/76.1) ~ 3e4 on MTBF.
+ACFF: I1/I2's NMOS go to 0.74 and the two PMOS chains (I1/I2, the AC
+elements' PMOS and the PMOS passes) to 0.80; the AC elements' NMOS and the
+slave passes stay at 0.42 (band contacts). The flop-width stage is
+unbalanced (D falling resolves with 101 ps); the widened stage has 90.9 ps in
+its worse direction, 10 % less, which is what the MTBF is made of (the
+slower direction dominates W(tr)). D rising becomes 8 ps slower: the widened
+PMOS passes and AC elements add capacitance on M/MB that the NMOS-driven
+half of the loop does not win back. The widths are in `cells/sync.tcl`
+(`SYNC_FIRST`) and in the hand CDL of each synchroniser.
