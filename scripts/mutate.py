@@ -52,7 +52,8 @@ import sys
 import klayout.db as db
 
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M1pin": (8, 2),
-     "M1txt": (8, 25), "pSD": (14, 0), "NWell": (31, 0), "Boundary": (189, 4)}
+     "M1txt": (8, 25), "M2": (10, 0), "M2pin": (10, 2), "M2txt": (10, 25),
+     "M3": (30, 0), "M3pin": (30, 2), "M3txt": (30, 25), "pSD": (14, 0), "NWell": (31, 0), "Boundary": (189, 4)}
 RULE = {"M1": "M1.b", "GatPoly": "Gat.b"}
 RAIL_W = 0.24     # half rail width: M1 within this of y=0 or y=H is a rail
 
@@ -337,10 +338,12 @@ def cmd_swaplabels(a):
     ly, c = load(src, name)
     flat(ly, c)
     found = {n1: 0, n2: 0}
-    for lname in ("M1txt", "M1pin", "M1"):
+    # every label of the two pins, on every metal (a sync's CLK pin is Metal1 + Metal3)
+    for lname in ("M1txt", "M1pin", "M1", "M2txt", "M2pin", "M2", "M3txt", "M3pin", "M3"):
         for s in c.shapes(li(ly, lname)).each():
             if s.is_text() and s.text_string in found:
-                found[s.text_string] += 1
+                if lname.startswith("M1"):
+                    found[s.text_string] += 1
                 s.text_string = n2 if s.text_string == n1 else n1
     for n, k in found.items():
         if not k:

@@ -20,6 +20,9 @@ expect bad_sites      "width must be a positive whole number of sites, got '2.5'
 expect bad_fit        "does not fit"
 expect bad_tie        "tie level must be hi or lo, got 'middle'"
 expect bad_offgrid    "off the 5 nm grid"
+expect bad_sync_style  "synchroniser style 'dice' must be acff or tgff"
+expect bad_sync_stages "stages '1' must be an integer >= 2"
+expect bad_sync_narrow "30 sites are too narrow for 2 tgff stages"
 # a good file is not replaced by a failed build of the same name
 printf 'GOOD' > $d/gds/bad_fit.gds
 expect bad_fit "does not fit"

@@ -80,6 +80,11 @@ for signals.
   `D`, `CLK`, `Q`. Declare the asynchronous inputs that feed a synchroniser's
   `D` as false paths in your SDC (`set_false_path -from [get_ports ...]`), as
   `tests/cases/block/cdc_bank.sdc` does.
+- A synchroniser joins its stages' clocks inside the cell on a short Metal3
+  bar (y = 0.465-0.665 in the ACFF synchronisers, 1.96-2.16 in the TGFF ones),
+  which is part of the `CLK` pin (a second PORT on Metal3): the router may
+  reach `CLK` on the Metal1 strip or on that bar, and routes other Metal3 around
+  it. No other sehold cell uses Metal3.
 
 ## 6. Fill
 
