@@ -382,7 +382,7 @@ proc char::csearch {desc corner work name pts range refs} {
             dict set which x$n [list $p $x]; incr n
         }
         if {$n == 0} break
-        if {[info exists ::env(SEHOLD_CHAR_DEBUG)]} { puts "csearch $name round $round: $n experiments" }
+        puts "  csearch $name round $round: $n experiments"; flush stdout
         set R [flop_run $desc $corner $work $exps]
         dict for {k px} $which {
             lassign $px p x
@@ -639,13 +639,24 @@ proc char::frag_fill {desc corner} {
     return $s
 }
 
+# Progress on long runs: one line per phase into the log, with the elapsed time.
+proc char::step {desc corner msg} {
+    variable T_START
+    if {![info exists T_START]} { set T_START [clock seconds] }
+    puts "\[char\] [dict get $desc name] $corner: $msg ([expr {[clock seconds] - $T_START}] s)"
+    flush stdout
+}
+
 proc char::frag_flop {desc corner} {
     variable SLEW; variable LOAD; variable CSLEW; variable D_SLEW; variable ctx
     set cell [dict get $desc name]
     set work [dict get $ctx work]
     set C [dict get $desc clk]; set D [dict get $desc d]; set Q [dict get $desc q]
+    step $desc $corner "leakage"
     set leaks [flop_leakage $desc $corner $work]
+    step $desc $corner "CLK->Q tables"
     set TQ [flop_clkq $desc $corner $work]
+    step $desc $corner "pin capacitance and clock power"
     set TP [flop_passive $desc $corner $work]
     # references for the constraint and pulse-width searches
     set cpts {}; set mpts {}
@@ -653,7 +664,9 @@ proc char::frag_flop {desc corner} {
         foreach ds $CSLEW { foreach cs $CSLEW { lappend cpts [list $dir $ds $cs] } }
         foreach cs $CSLEW { lappend mpts [list $dir $D_SLEW $cs] }
     }
+    step $desc $corner "reference CLK->Q for the constraint searches"
     set refs [flop_refs $desc $corner $work [lsort -unique [concat $cpts $mpts]]]
+    step $desc $corner "setup, hold and pulse-width searches ([expr {2*[llength $cpts] + 2*[llength $mpts]}] points)"
     set pts {}
     foreach mode {setup hold} { foreach p $cpts { lappend pts [list $mode {*}$p] } }
     foreach mode {mpwh mpwl} { foreach p $mpts { lappend pts [list $mode {*}$p] } }

@@ -197,6 +197,10 @@ proc ff::power {ctx dval} {
     # (12.5-16.5 ns: rise at 13, fall at 15); then flat 17-517 ns (CLK high)
     # and 517-1017 ns (CLK low): internal nodes behind off devices settle over
     # tens of ns, so leakage is read over the last 50 ns of each segment.
+    # Max step 0.2 ns: with 2 ns, gear stepped onto the smooth CLK edge of
+    # sehold_sync2_tgff too late and stopped ("timestep too small" at 0.82 ns
+    # on the clock inverter output); 0.2 ns and 0.5 ns give the same energies
+    # and leakages to 5 digits.
     set clk "[sim::step 1e-9 $EDGE]"
     foreach {f r} {3 5 7 9 11 13 15 17} { append clk "-[sim::step ${f}e-9 $EDGE]+[sim::step ${r}e-9 $EDGE]" }
     append clk "-[sim::step 517e-9 $EDGE]"
@@ -208,7 +212,7 @@ VDDC vddc 0 $vdd
 [sim::inst DUT $cell [dict replace $pins VDD vddc]]
 [load4]
 .option abstol=1e-15 method=gear
-.tran 1e-11 1017e-9 0 2e-9
+.tran 1e-11 1017e-9 0 2e-10
 .meas tran qdd integ i(VDDC) from=12.5e-9 to=16.5e-9
 .meas tran qrise integ i(VCLKM) from=12.5e-9 to=14.5e-9
 .meas tran qfall integ i(VCLKM) from=14.5e-9 to=16.5e-9
