@@ -15,15 +15,21 @@ export PDK_ROOT
 
 all: cells $(B)/gds/sehold.gds lef cdl
 
-cells: $(CELLS:%=$(B)/gds/%.gds)
+cells: $(CELLS:%=$(B)/stamp/%.stamp) $(CELLS:%=$(B)/gds/%.gds)
 
-# One Magic run per cell writes GDS, LEF and both extracted netlists.
-$(B)/gds/%.gds: $(SRC)
-	@mkdir -p $(B)/log
+# One Magic run per cell writes GDS, LEF and both extracted netlists. An
+# output that comes out the same as before keeps its old time stamp
+# (tcl/template.tcl), so what depends on the GDS/LEF (Liberty, benches) is
+# redone only for cells whose layout changed; the stamp records the run.
+$(B)/stamp/%.stamp: $(SRC)
+	@mkdir -p $(B)/log $(B)/stamp
 	@echo "[build] $*"
 	@t0=$$(date +%s); SEHOLD_CELL=$* SEHOLD_BUILD=$(abspath $(B)) $(MAGIC) tcl/build.tcl > $(B)/log/$*.build.log 2>&1 \
 	  || { grep -A3 '^ERROR' $(B)/log/$*.build.log >&2; exit 1; }; \
 	  echo "[build] $* done in $$(( $$(date +%s) - t0 )) s"
+	@touch $@
+$(B)/gds/%.gds: $(B)/stamp/%.stamp ;
+$(B)/lef/%.lef: $(B)/stamp/%.stamp ;
 
 $(B)/gds/sehold.gds: $(CELLS:%=$(B)/gds/%.gds) scripts/gds_merge.py
 	$(KPY) scripts/gds_merge.py $@ $(CELLS:%=$(B)/gds/%.gds)

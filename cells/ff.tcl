@@ -43,7 +43,7 @@ proc sehold::ff_pad {x yc mw mh} {
 #          dir "strap": an unlabelled strip of net NAME, anywhere)
 #   keep:  list of {x0 y0 x1 y1} um where no Metal2 may be drawn (pin access)
 #   x0:    x of contact column 0 (um)
-#   m3:    list of {NETS XS Y ?M2Y0 M2Y1?}: a Metal3 bar at height Y joining via stacks
+#   m3:    list of {NETS XS Y ?M2Y0 M2Y1 ?M2W??}: a Metal3 bar at height Y joining via stacks
 #          (via1 + via2) at the x values XS; the Metal1 landing at XS(i) is
 #          net NETS(i) for the router (a later stage's clock, routed inside
 #          its stage as a net of its own, joined to CLK only on Metal3)
@@ -217,20 +217,31 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}} {m3 {}} {regions
     }
     # Metal3 joins: via stacks are fixed shapes of their stage's net
     foreach j $m3 {
-        lassign $j jnets jxs jy m2y0 m2y1
+        lassign $j jnets jxs jy m2y0 m2y1 m2w
         if {$m2y0 eq ""} { set m2y0 [expr {$jy-0.25}]; set m2y1 [expr {$jy+0.25}] }
-        if {0.29 * ($m2y1 - $m2y0) < 0.144 - 1e-9 || $m2y0 > $jy - 0.145 || $m2y1 < $jy + 0.145} {
+        if {$m2w eq ""} { set m2w 0.29 }
+        # a landing wider than 0.29 grows to the left only (the ACFF stage
+        # has a via landing 0.22 to the right of its clock column)
+        set ml [expr {0.145 - $m2w}]; set mr 0.145
+        if {$m2w < 0.29 - 1e-9 || $m2w * ($m2y1 - $m2y0) < 0.144 - 1e-9 || $m2y0 > $jy - 0.145 || $m2y1 < $jy + 0.145} {
             fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 must enclose the via at $jy and hold 0.144 um2"
+        }
+        # A block's power grid drops Via1/Via2 stacks onto the Metal1 rails;
+        # their Metal2 reaches 0.145 from the cell edge (OpenROAD pdngen,
+        # 0.29-high landing on the 0.48 rail), so cell Metal2 keeps
+        # 0.145 + M2.b 0.21 = 0.355 from the top and bottom edges.
+        if {$m2y0 < 0.355 - 1e-9 || $m2y1 > $H - 0.355 + 1e-9} {
+            fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 comes within 0.355 um of a rail edge (power-grid via stacks, M2.b)"
         }
         foreach jn $jnets jx $jxs {
             lappend fixed [list $jn m1 [nm [expr {$jx-0.16}]] [nm [expr {$jy-0.145}]] [nm [expr {$jx+0.16}]] [nm [expr {$jy+0.145}]]]
             # the stack's Metal2 and cut only block (they join nothing the
             # router needs)
-            lappend fixed [list _stack m2 [nm [expr {$jx-0.145}]] [nm $m2y0] [nm [expr {$jx+0.145}]] [nm $m2y1]]
+            lappend fixed [list _stack m2 [nm [expr {$jx+$ml}]] [nm $m2y0] [nm [expr {$jx+$mr}]] [nm $m2y1]]
             lappend fixed [list _stack cut [nm [expr {$jx-0.095}]] [nm [expr {$jy-0.095}]] [nm [expr {$jx+0.095}]] [nm [expr {$jy+0.095}]]]
             rect metal1 [expr {$jx-0.16}] [expr {$jy-0.145}] [expr {$jx+0.16}] [expr {$jy+0.145}]
-            # Metal2 landing 0.29 wide from M2Y0 to M2Y1 (M2.d 0.144 um2)
-            rect metal2 [expr {$jx-0.145}] $m2y0 [expr {$jx+0.145}] $m2y1
+            # Metal2 landing M2W (default 0.29) wide, right edge at XS + 0.145, from M2Y0 to M2Y1 (M2.d 0.144 um2)
+            rect metal2 [expr {$jx+$ml}] $m2y0 [expr {$jx+$mr}] $m2y1
             rect metal3 [expr {$jx-0.145}] [expr {$jy-0.145}] [expr {$jx+0.145}] [expr {$jy+0.145}]
             rect via1 [expr {$jx-0.10}] [expr {$jy-0.10}] [expr {$jx+0.10}] [expr {$jy+0.10}]
             rect via2 [expr {$jx-0.10}] [expr {$jy-0.10}] [expr {$jx+0.10}] [expr {$jy+0.10}]

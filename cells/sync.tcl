@@ -13,11 +13,13 @@ namespace eval sehold {
     # per style: row procedure, routing order of the flop's nets, columns per
     # stage, clock column, CLK pin (x y0 y1) and its Metal2 keep-out (a later
     # stage's clock strap and keep-out are the same), the Metal3 join (height,
-    # Metal2 landing's y range: the ACFF puts it into the clock column's bottom
-    # keep-out, where the flop leaves Metal2 free; the Metal3 bar is part of
+    # Metal2 landing's y range and width: the ACFF puts it into the clock
+    # column's bottom keep-out, where the flop leaves Metal2 free, 0.42 wide
+    # so that it holds M2.d 0.144 um2 while staying 0.355 from the rail edge
+    # (power-grid via stacks, docs/template.md); the Metal3 bar is part of
     # the CLK pin), Q column of the last stage
     variable SYNC_STYLE [dict create \
-        acff {rows acff_rows order {DB DBB M MB N1 N2 S SB CLK D Q} cols 18 clkcol 8  clk {4.80 0.42 4.59} clkkeep {4.70 -0.10 4.90 0.71} strap {0.42 4.59} m3 {0.565 0.155 0.71} qcol 19} \
+        acff {rows acff_rows order {DB DBB M MB N1 N2 S SB CLK D Q} cols 18 clkcol 8  clk {4.80 0.42 4.59} clkkeep {4.70 -0.10 4.90 0.71} strap {0.42 4.59} m3 {0.565 0.36 0.71 0.42} qcol 19} \
         tgff {rows tgff_rows order {CB CP DB M MB S SB XN XP YN YP CLK D Q} cols 18 clkcol 10 clk {5.76 1.375 3.245} clkkeep {5.66 1.20 5.86 3.42} strap {1.375 3.245} m3 {2.06 1.81 2.31} qcol 19} \
     ]
 }

@@ -26,7 +26,7 @@ LIB_SLOW    := $(filter %sync3_acff %sync3_tgff,$(CELLS)) $(filter %sync2_acff %
 lib-files: $(foreach x,$(LIB_SLOW),$(foreach c,$(LIB_CORNERS),$(CF)/$(c)/$(x).frag)) $(LIBS)
 
 define CHAR_RULES
-$(CF)/$(1)/$(2).frag: $(B)/gds/$(2).gds views/lef/sehold.lef $(CHAR_SRC)
+$(CF)/$(1)/$(2).frag: $(B)/gds/$(2).gds $(B)/lef/$(2).lef $(CHAR_SRC) | views/lef/sehold.lef
 	@echo "[lib] $(2) $(1)"
 	@mkdir -p $(B)/log
 	@tclsh char/char.tcl -cell $(2) -corner $(1) -out $$@ > $(B)/log/char.$(1).$(2).log 2>&1 \

@@ -275,7 +275,9 @@ proc sehold::finish {builddir} {
     foreach d {gds lef ext spice} { file mkdir $builddir/$d }
     set tmp "$builddir/tmp.$c.[pid]"
     file mkdir $tmp
-    # GDS of the flat cell only
+    # GDS of the flat cell only; no date stamp, so that an unchanged cell
+    # writes the same bytes
+    gds datestamp 0
     gds write $tmp/$c.gds
     # LEF abstract: pins from the port shapes, other Metal1 as OBS
     lef write $tmp/$c.lef -pinonly
@@ -299,8 +301,37 @@ proc sehold::finish {builddir} {
     foreach {f d} [list $c.gds gds $c.lef lef $c.lvs.spice spice $c.pex.spice spice] {
         if {![file exists $tmp/$f]} { fail "$c: $f was not written" }
     }
+    # An output equal to the one already there is left as it was (its time
+    # stamp too): what depends on it (Liberty, metastability cases) is only
+    # redone for cells that changed.  GDS compares without its date records.
     foreach {f d} [list $c.gds gds $c.lef lef $c.lvs.spice spice $c.pex.spice spice] {
-        file rename -force $tmp/$f $builddir/$d/$f
+        if {[same_output $tmp/$f $builddir/$d/$f]} {
+            file delete $tmp/$f
+        } else {
+            file rename -force $tmp/$f $builddir/$d/$f
+        }
     }
     file delete -force $tmp
+}
+
+# True if files a and b hold the same content; for GDS, the BGNLIB and BGNSTR
+# records (modification and access dates) are not compared.
+proc sehold::same_output {a b} {
+    if {![file exists $b]} { return 0 }
+    set fa [open $a rb]; set ta [read $fa]; close $fa
+    set fb [open $b rb]; set tb [read $fb]; close $fb
+    if {[string match *.gds $a]} { return [expr {[gds_nodates $ta] eq [gds_nodates $tb]}] }
+    return [expr {$ta eq $tb}]
+}
+proc sehold::gds_nodates {t} {
+    set out {}; set i 0; set n [string length $t]
+    while {$i + 4 <= $n} {
+        binary scan $t @${i}Su len
+        binary scan $t @[expr {$i+2}]Su type
+        if {$len < 4} break
+        # 0x0102 BGNLIB, 0x0502 BGNSTR: twelve 2-byte date fields
+        if {$type != 0x0102 && $type != 0x0502} { append out [string range $t $i [expr {$i+$len-1}]] } else { append out [binary format Su $type] }
+        incr i $len
+    }
+    return $out
 }

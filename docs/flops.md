@@ -197,3 +197,35 @@ slower direction dominates W(tr)). D rising becomes 8 ps slower: the widened
 PMOS passes and AC elements add capacitance on M/MB that the NMOS-driven
 half of the loop does not win back. The widths are in `cells/sync.tcl`
 (`SYNC_FIRST`) and in the hand CDL of each synchroniser.
+
+## Against the goal: sehold_acff_x1 beside sg13g2_dfrbp_1
+
+The flop issue sets the goal "an ACFF that beats sg13g2_dfrbp_1 on CLK->Q and
+clock energy at no more area". `make report-flops` (reports/flops.md, tt
+1.2 V 27 C, both cells extracted and driven by the same benches) measures:
+
+| | sehold_acff_x1 | sg13g2_dfrbp_1 | goal |
+|---|---|---|---|
+| clock energy per edge, D held (cell + CLK pin) | 2.66 fJ | 13.18 fJ | met (5x lower) |
+| CLK->Q, worse of rise/fall | 235.7 ps | 192.3 ps | missed (+23 %) |
+| area | 55.20 um2 (23 sites) | 41.76 um2 | missed (+32 %) |
+
+Why, as far as we can tell (not yet fixed; left open in issue 3's note):
+
+- Area. The ACFF is 23 sites (11.04 um) wide, the same width as
+  sg13g2_dfrbp_1 (41.76 um2 / 3.78 um = 11.05 um); the whole difference is the
+  row height, 5.04 um (12 tracks) against the kit's 3.78 um. The brief fixes
+  the 5.04 um template: every sehold cell carries its own closed ptap1 and
+  ntap1 rings (docs/template.md), whose mid segments split the cell into an
+  NMOS and a PMOS row that poly cannot cross, and the rows need the height for
+  the rings and the two wiring channels they leave. At this template the area
+  goal means the 22-transistor ACFF in 17 sites (8.16 um, 41.1 um2) instead
+  of 23; we have not found a placement that narrow with the rings.
+- CLK->Q. The ACFF writes the slave through single NMOS passes (a weak 1)
+  from the master inverters, and the slave is sized small so that the master
+  always wins (the keeper-fight sweep above); Q then comes through I3 and the
+  output inverter. The path CLK -> S1/S2 -> S/SB -> Q is two inverters plus a
+  pass gate that only reaches VDD - Vtn, against the kit flop's transmission
+  gates. Wider slave passes and a stronger I3 would speed it at the price of
+  the keeper margin and of CLK capacitance (3.69 fF against 3.31 fF already),
+  that is, of the clock energy that is the ACFF's point. We have not tried it.

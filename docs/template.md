@@ -20,6 +20,7 @@ Picture: `make pictures` renders every cell with the kit's layer colours into
 | rail x extent | exactly 0 … W | abutted rails merge without overlap |
 | signal pins | Metal1 vertical strips 0.26 wide centred on x = k × 0.48 | Metal2 tracks (offset 0, pitch 0.48) land a Via1 (0.19 + 2 × 0.01 M1 enclosure ≤ 0.26) |
 | free Metal1 for signals | y 0.42 … 4.62 | 0.18 (M1.b) from the rails |
+| Metal2 inside a cell | y 0.355 … 4.685 only | a block's power grid drops Via1/Via2 stacks onto the rails (OpenROAD pdngen: Metal2 landing 0.29 high centred on the rail, reaching 0.145 into the cell); 0.145 + M2.b 0.21. Found by the block gate (M2.b at a sync2_acff Metal3-join landing, first placed at 0.155); `ff_build` stops on a landing that breaks it |
 
 ## Guard rings
 
