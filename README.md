@@ -118,3 +118,40 @@ Damage of your own, any file:
 
 Icarus Verilog 13 ignores `$setup`/`$hold`/`$width`; the flop models carry
 behavioural checks under `` `define SEHOLD_BEHAV_CHECKS`` that Icarus runs.
+
+### Flip-flop report, metastability, block (heavy targets; the gate runs a reduced sample)
+
+    make report-flops   # reports/flops.md: CLK->Q, setup, hold, CLK cap, clock energy, leakage of
+                        # every sehold flop/sync beside sg13g2_dfrbp_1 / dfrbpq_1 (extracted at run time)
+    make metastability  # reports/metastability.md: tau, T0, fit range, MTBF per cell/corner/temperature
+                        # (86 ngspice cases, META_JOBS=n in parallel; plots in build/meta/plots/)
+    make meta-case CELL=sehold_sync2_tgff CORNER=tt TEMP=27 DIR=rise   # one case
+    tclsh bench/meta/gate.tcl remeasure CELL tt 27    # re-measure one row against the committed report
+    make report-block   # reports/block.md: OpenROAD place and route of tests/cases/block/cdc_bank
+                        # (every sehold cell), kit DRC and LVS of the merged GDS, OpenSTA with SPEF
+
+The gate re-measures one metastability row (see `tests/gate.d/meta.list`) and
+runs the whole block flow; `docs/using-sehold.md` tells how to use sehold in
+an OpenROAD flow of your own.
+
+## Measured times (this machine: 8 cores; CI: 2 cores)
+
+| what | command | time |
+|---|---|---|
+| build, clean checkout | `make -j8` | about 10 min (the ACFF synchronisers' routing is the long pole: 3-6 min each) |
+| gate, last CI run (2 cores, `.ci/run`: build + gate) | `.ci/run` | 1359 s in all (that run failed 4 checks, fixed since; it had no metastability re-measure yet) |
+| Liberty, 7 corners x 17 cells | `make -j8 lib` | 6117 s wall, shared with the metastability sweep on the same 8 cores; each synchroniser takes 15-35 min per corner |
+| metastability sweep, 86 cases | `make metastability` | 6939 s wall on 8 cores (shared with `make lib`) |
+| flop report, 8 cells | `make report-flops FF_JOBS=4` | 460 s |
+
+An unchanged cell keeps its GDS/LEF/netlist time stamps when rebuilt, so
+`make lib`, `make metastability` and `make report-flops` redo only the cells
+whose layout changed.
+
+## Tools
+
+Everything the brief names is served here and used where it lies: Magic
+8.3 (layout, extraction), netgen and the kit's KLayout LVS, the kit's KLayout
+DRC, ngspice 45 with the kit's PSP models, OpenROAD/OpenSTA, Yosys, Icarus
+Verilog 13. Schematics are hand-written CDL (not xschem). Icarus does not run
+`$setup`/`$hold`/`$width`, hence the behavioural checks in the models.
