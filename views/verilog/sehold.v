@@ -90,7 +90,7 @@ module sehold_acff_x1 (input D, input CLK, output Q);
   always @(notifier) q <= 1'bx;
   buf (Q, q);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.374, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
     $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
     $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
     $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
@@ -153,11 +153,11 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
   always @(notifier) q <= 1'bx;
   buf (Q, q);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.354, 0.425);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.115, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.038, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.253, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.280, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
   endspecify
 `ifdef SEHOLD_BEHAV_CHECKS
   // Behavioural timing checks for simulators that do not run the specify
@@ -165,10 +165,10 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
   // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
   // Limits copied from the specify block by `make verilog-delays` (a limit
   // of 0 means the Liberty value is <= 0: no such violation can happen).
-  parameter real T_SETUP = 0.517;     // = $setup
-  parameter real T_HOLD = 0.000;      // = $hold
-  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
-  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  parameter real T_SETUP = 0.115;     // = $setup
+  parameter real T_HOLD = 0.038;      // = $hold
+  parameter real T_WIDTH_HI = 0.253;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.280;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r;
   always @(D) begin
@@ -219,11 +219,11 @@ module sehold_sync2_acff (input D, input CLK, output Q);
   always @(notifier) q[0] <= 1'bx;
   buf (Q, q[1]);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.398, 0.347);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.502, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
     $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.422, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.372, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
   endspecify
 `ifdef SEHOLD_BEHAV_CHECKS
   // Behavioural timing checks for simulators that do not run the specify
@@ -231,10 +231,10 @@ module sehold_sync2_acff (input D, input CLK, output Q);
   // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
   // Limits copied from the specify block by `make verilog-delays` (a limit
   // of 0 means the Liberty value is <= 0: no such violation can happen).
-  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_SETUP = 0.502;     // = $setup
   parameter real T_HOLD = 0.000;      // = $hold
-  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
-  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  parameter real T_WIDTH_HI = 0.422;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.372;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
   always @(D) begin
@@ -286,11 +286,11 @@ module sehold_sync3_acff (input D, input CLK, output Q);
   always @(notifier) q[0] <= 1'bx;
   buf (Q, q[2]);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.397, 0.346);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.502, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
     $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.421, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.373, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
   endspecify
 `ifdef SEHOLD_BEHAV_CHECKS
   // Behavioural timing checks for simulators that do not run the specify
@@ -298,10 +298,10 @@ module sehold_sync3_acff (input D, input CLK, output Q);
   // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
   // Limits copied from the specify block by `make verilog-delays` (a limit
   // of 0 means the Liberty value is <= 0: no such violation can happen).
-  parameter real T_SETUP = 0.517;     // = $setup
+  parameter real T_SETUP = 0.502;     // = $setup
   parameter real T_HOLD = 0.000;      // = $hold
-  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
-  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  parameter real T_WIDTH_HI = 0.421;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.373;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
   always @(D) begin
@@ -353,11 +353,11 @@ module sehold_sync2_tgff (input D, input CLK, output Q);
   always @(notifier) q[0] <= 1'bx;
   buf (Q, q[1]);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.372, 0.454);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.073, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.044, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.270, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.292, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
   endspecify
 `ifdef SEHOLD_BEHAV_CHECKS
   // Behavioural timing checks for simulators that do not run the specify
@@ -365,10 +365,10 @@ module sehold_sync2_tgff (input D, input CLK, output Q);
   // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
   // Limits copied from the specify block by `make verilog-delays` (a limit
   // of 0 means the Liberty value is <= 0: no such violation can happen).
-  parameter real T_SETUP = 0.517;     // = $setup
-  parameter real T_HOLD = 0.000;      // = $hold
-  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
-  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  parameter real T_SETUP = 0.073;     // = $setup
+  parameter real T_HOLD = 0.044;      // = $hold
+  parameter real T_WIDTH_HI = 0.270;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.292;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
   always @(D) begin
@@ -420,11 +420,11 @@ module sehold_sync3_tgff (input D, input CLK, output Q);
   always @(notifier) q[0] <= 1'bx;
   buf (Q, q[2]);
   specify
-    (posedge CLK => (Q +: D)) = (0.375, 0.332);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $setup(D, posedge CLK, 0.517, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $hold(posedge CLK, D, 0.000, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(posedge CLK, 0.402, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
-    $width(negedge CLK, 0.357, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    (posedge CLK => (Q +: D)) = (0.372, 0.454);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $setup(D, posedge CLK, 0.073, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $hold(posedge CLK, D, 0.044, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(posedge CLK, 0.270, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
+    $width(negedge CLK, 0.292, 0, notifier);  // tt 27 C Liberty, slew 0.2 ns, load 0.02 pF (make verilog-delays)
   endspecify
 `ifdef SEHOLD_BEHAV_CHECKS
   // Behavioural timing checks for simulators that do not run the specify
@@ -432,10 +432,10 @@ module sehold_sync3_tgff (input D, input CLK, output Q);
   // "SEHOLD_VIOLATION <check> <instance>" line and makes the state X.
   // Limits copied from the specify block by `make verilog-delays` (a limit
   // of 0 means the Liberty value is <= 0: no such violation can happen).
-  parameter real T_SETUP = 0.517;     // = $setup
-  parameter real T_HOLD = 0.000;      // = $hold
-  parameter real T_WIDTH_HI = 0.402;  // = $width(posedge CLK)
-  parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
+  parameter real T_SETUP = 0.073;     // = $setup
+  parameter real T_HOLD = 0.044;      // = $hold
+  parameter real T_WIDTH_HI = 0.270;  // = $width(posedge CLK)
+  parameter real T_WIDTH_LO = 0.292;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
   always @(D) begin

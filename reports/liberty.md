@@ -6,8 +6,9 @@ Liberty ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/) and the calibration 
 
 ## Status
 
-- Registered cells: 12, flip-flops: sehold_acff_x1.
-- With an ff group (Yosys dfflibmap maps $dff onto them; gate line lib_yosys_dfflibmap): sehold_acff_x1.
+- Registered cells: 17, flip-flops: sehold_acff_x1, sehold_tgff_x1, sehold_sync2_acff, sehold_sync3_acff, sehold_sync2_tgff, sehold_sync3_tgff.
+- With an ff group (Yosys dfflibmap maps $dff onto them; gate line lib_yosys_dfflibmap): sehold_acff_x1, sehold_tgff_x1.
+- Synchronisers: dont_use, no ff group (an N-stage cell has no single-ff function); timing arcs only: sehold_sync2_acff, sehold_sync3_acff, sehold_sync2_tgff, sehold_sync3_tgff.
 
 ## Method
 
@@ -54,7 +55,12 @@ Mean of cell_rise and cell_fall (ns) of the main arc (A->Y, CLK->Q) at slew 0.2 
 | sehold_inv_x4 | 0.0867 | 0.0818 | 0.0750 | 0.0735 | 0.1104 | 0.1073 | 0.0584 |
 | sehold_buf_x2 | 0.1674 | 0.1640 | 0.1589 | 0.1575 | 0.2237 | 0.2209 | 0.1193 |
 | sehold_buf_x8 | 0.1495 | 0.1450 | 0.1384 | 0.1368 | 0.1922 | 0.1893 | 0.1075 |
-| sehold_acff_x1 | 0.3563 | 0.3534 | 0.3605 | 0.3652 | 0.5141 | 0.5157 | 0.2729 |
+| sehold_acff_x1 | 0.3563 | 0.3532 | 0.3609 | 0.3652 | 0.5141 | 0.5160 | 0.2734 |
+| sehold_tgff_x1 | 0.3890 | 0.3897 | 0.3931 | 0.3937 | 0.5871 | 0.5834 | 0.2709 |
+| sehold_sync2_acff | 0.3758 | 0.3725 | 0.3809 | 0.3835 | 0.5476 | 0.5489 | 0.2853 |
+| sehold_sync3_acff | 0.3755 | 0.3713 | 0.3806 | 0.3845 | 0.5477 | 0.5488 | 0.2852 |
+| sehold_sync2_tgff | 0.4118 | 0.4128 | 0.4167 | 0.4176 | 0.6255 | 0.6210 | 0.2864 |
+| sehold_sync3_tgff | 0.4122 | 0.4130 | 0.4168 | 0.4177 | 0.6256 | 0.6213 | 0.2864 |
 
 | cell | tt_1p20V_m40C | tt_1p20V_27C | tt_1p20V_125C | tt_1p20V_150C | ss_1p08V_125C | ss_1p08V_150C | ff_1p32V_m40C |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +75,12 @@ Mean of cell_rise and cell_fall (ns) of the main arc (A->Y, CLK->Q) at slew 0.2 
 | sehold_fill_2 leakage | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | sehold_fill_4 leakage | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | sehold_tap leakage | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| sehold_acff_x1 leakage | 286.2 | 730.4 | 20338.1 | 45666.5 | 2565.2 | 8026.4 | 3041.1 |
+| sehold_acff_x1 leakage | 286.2 | 730.4 | 20338.1 | 45666.4 | 2565.2 | 8026.4 | 3041.1 |
+| sehold_tgff_x1 leakage | 68.6 | 293.4 | 11532.1 | 27677.3 | 1505.5 | 4903.8 | 493.9 |
+| sehold_sync2_acff leakage | 759.0 | 1597.3 | 40936.3 | 91532.4 | 5498.7 | 17167.0 | 8084.3 |
+| sehold_sync3_acff leakage | 809.8 | 1787.3 | 47859.9 | 108451.8 | 6477.2 | 20538.4 | 8442.8 |
+| sehold_sync2_tgff leakage | 132.7 | 538.8 | 20768.0 | 50196.0 | 2811.9 | 9322.1 | 937.2 |
+| sehold_sync3_tgff leakage | 189.3 | 754.1 | 28700.8 | 69444.3 | 3901.7 | 12992.5 | 1338.0 |
 
 ## sehold against the kit's nearest cell
 
@@ -92,7 +103,12 @@ Relative differences are (sehold - kit) / kit.
 | sehold_fill_2 | sg13g2_fill_2 | 4.84 / 3.63 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_fill_4 | sg13g2_fill_4 | 9.68 / 7.26 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_tap | (none) | 4.84 | | | | 0.0 | |
-| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.3534 / 0.2758 (+28.1%) | 0.0954 / 0.0795 (+20.0%) | 0.003694 / 0.002770 (+33.4%) | 730.4 / 510.5 (+43.1%) | 0.517 / -0.289 vs 0.143 / -0.055 |
+| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.3532 / 0.2758 (+28.1%) | 0.0957 / 0.0795 (+20.4%) | 0.003694 / 0.002770 (+33.4%) | 730.4 / 510.5 (+43.1%) | 0.517 / -0.289 vs 0.143 / -0.055 |
+| sehold_tgff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.3897 / 0.2758 (+41.3%) | 0.0845 / 0.0795 (+6.3%) | 0.002709 / 0.002770 (-2.2%) | 293.4 / 510.5 (-42.5%) | 0.115 / 0.038 vs 0.143 / -0.055 |
+| sehold_sync2_acff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.3725 / 0.2758 (+35.1%) | 0.0984 / 0.0795 (+23.8%) | 0.009222 / 0.002770 (+233.0%) | 1597.3 / 510.5 (+212.9%) | 0.502 / -0.369 vs 0.143 / -0.055 |
+| sehold_sync3_acff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.3713 / 0.2758 (+34.6%) | 0.0987 / 0.0795 (+24.2%) | 0.013992 / 0.002770 (+405.2%) | 1787.3 / 510.5 (+250.1%) | 0.502 / -0.369 vs 0.143 / -0.055 |
+| sehold_sync2_tgff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.4128 / 0.2758 (+49.7%) | 0.0860 / 0.0795 (+8.1%) | 0.006213 / 0.002770 (+124.3%) | 538.8 / 510.5 (+5.5%) | 0.073 / 0.044 vs 0.143 / -0.055 |
+| sehold_sync3_tgff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.4130 / 0.2758 (+49.8%) | 0.0860 / 0.0795 (+8.2%) | 0.009648 / 0.002770 (+248.3%) | 754.1 / 510.5 (+47.7%) | 0.073 / 0.044 vs 0.143 / -0.055 |
 
 ### slow: sehold_ss_1p08V_125C vs sg13g2_stdcell_slow_1p08V_125C.lib
 
@@ -109,7 +125,12 @@ Relative differences are (sehold - kit) / kit.
 | sehold_fill_2 | sg13g2_fill_2 | 4.84 / 3.63 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_fill_4 | sg13g2_fill_4 | 9.68 / 7.26 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_tap | (none) | 4.84 | | | | 0.0 | |
-| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.5141 / 0.4100 (+25.4%) | 0.1530 / 0.1264 (+21.1%) | 0.003629 / 0.002587 (+40.3%) | 2565.2 / 2384.3 (+7.6%) | 0.789 / -0.356 vs 0.228 / -0.070 |
+| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.5141 / 0.4100 (+25.4%) | 0.1530 / 0.1264 (+21.1%) | 0.003628 / 0.002587 (+40.3%) | 2565.2 / 2384.3 (+7.6%) | 0.788 / -0.355 vs 0.228 / -0.070 |
+| sehold_tgff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.5871 / 0.4100 (+43.2%) | 0.1346 / 0.1264 (+6.5%) | 0.002645 / 0.002587 (+2.3%) | 1505.5 / 2384.3 (-36.9%) | 0.192 / 0.057 vs 0.228 / -0.070 |
+| sehold_sync2_acff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.5476 / 0.4100 (+33.5%) | 0.1580 / 0.1264 (+25.0%) | 0.009068 / 0.002587 (+250.6%) | 5498.7 / 2384.3 (+130.6%) | 0.739 / -0.500 vs 0.228 / -0.070 |
+| sehold_sync3_acff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.5477 / 0.4100 (+33.6%) | 0.1584 / 0.1264 (+25.3%) | 0.013784 / 0.002587 (+432.9%) | 6477.2 / 2384.3 (+171.7%) | 0.739 / -0.500 vs 0.228 / -0.070 |
+| sehold_sync2_tgff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.6255 / 0.4100 (+52.5%) | 0.1363 / 0.1264 (+7.8%) | 0.006084 / 0.002587 (+135.2%) | 2811.9 / 2384.3 (+17.9%) | 0.113 / 0.059 vs 0.228 / -0.070 |
+| sehold_sync3_tgff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.6256 / 0.4100 (+52.6%) | 0.1365 / 0.1264 (+8.0%) | 0.009456 / 0.002587 (+265.6%) | 3901.7 / 2384.3 (+63.6%) | 0.113 / 0.059 vs 0.228 / -0.070 |
 
 ### fast: sehold_ff_1p32V_m40C vs sg13g2_stdcell_fast_1p32V_m40C.lib
 
@@ -126,7 +147,12 @@ Relative differences are (sehold - kit) / kit.
 | sehold_fill_2 | sg13g2_fill_2 | 4.84 / 3.63 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_fill_4 | sg13g2_fill_4 | 9.68 / 7.26 | | | | 0.0 / 0.0 (n/a) | |
 | sehold_tap | (none) | 4.84 | | | | 0.0 | |
-| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.2729 / 0.1926 (+41.7%) | 0.0635 / 0.0527 (+20.4%) | 0.003764 / 0.002993 (+25.7%) | 3041.1 / 1055.4 (+188.2%) | 0.369 / -0.222 vs 0.098 / -0.036 |
+| sehold_acff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.2734 / 0.1926 (+42.0%) | 0.0633 / 0.0527 (+20.1%) | 0.003764 / 0.002993 (+25.7%) | 3041.1 / 1055.4 (+188.2%) | 0.369 / -0.222 vs 0.098 / -0.036 |
+| sehold_tgff_x1 | sg13g2_dfrbpq_1 | 55.64 / 48.99 | 0.2709 / 0.1926 (+40.7%) | 0.0559 / 0.0527 (+6.1%) | 0.002775 / 0.002993 (-7.3%) | 493.9 / 1055.4 (-53.2%) | 0.075 / 0.032 vs 0.098 / -0.036 |
+| sehold_sync2_acff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.2853 / 0.1926 (+48.2%) | 0.0653 / 0.0527 (+23.9%) | 0.009383 / 0.002993 (+213.5%) | 8084.3 / 1055.4 (+666.0%) | 0.373 / -0.269 vs 0.098 / -0.036 |
+| sehold_sync3_acff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.2852 / 0.1926 (+48.1%) | 0.0652 / 0.0527 (+23.6%) | 0.014224 / 0.002993 (+375.2%) | 8442.8 / 1055.4 (+700.0%) | 0.373 / -0.269 vs 0.098 / -0.036 |
+| sehold_sync2_tgff | sg13g2_dfrbpq_1 | 101.61 / 48.99 | 0.2864 / 0.1926 (+48.7%) | 0.0568 / 0.0527 (+7.7%) | 0.006346 / 0.002993 (+112.0%) | 937.2 / 1055.4 (-11.2%) | 0.053 / 0.039 vs 0.098 / -0.036 |
+| sehold_sync3_tgff | sg13g2_dfrbpq_1 | 147.57 / 48.99 | 0.2864 / 0.1926 (+48.8%) | 0.0568 / 0.0527 (+7.7%) | 0.009846 / 0.002993 (+228.9%) | 1338.0 / 1055.4 (+26.8%) | 0.053 / 0.039 vs 0.098 / -0.036 |
 
 ## Calibration: this characteriser on kit cells
 
@@ -156,10 +182,10 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 2.6% | 8.2% | 10.3 ps | 19.1 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.5% | 1.7% | 2.1 ps | 10.7 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.9% | 2.7% | 2.3 ps | 8.4 ps |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power | 56.5% | 88.6% | 74.95 fJ | 218.04 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power | 56.5% | 88.6% | 74.94 fJ | 218.04 fJ |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 1.8% | 4.7% | 1.28 fJ | 2.04 fJ |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power | 54.9% | 87.8% | 73.95 fJ | 217.25 fJ |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.8% | 2.5% | 0.60 fJ | 1.42 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power | 54.9% | 87.8% | 73.95 fJ | 217.27 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.8% | 2.4% | 0.60 fJ | 1.41 fJ |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | setup rise_constraint | | | 58.3 ps | 102.9 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | setup fall_constraint | | | 46.4 ps | 83.9 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | hold rise_constraint | | | 57.3 ps | 133.2 ps |
@@ -181,9 +207,9 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 2.1% | 7.2% | 13.1 ps | 24.3 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.6% | 3.1% | 2.3 ps | 9.3 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.8% | 5.6% | 2.3 ps | 9.2 ps |
-| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power | 57.3% | 88.7% | 60.58 fJ | 175.89 fJ |
+| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power | 57.3% | 88.6% | 60.58 fJ | 175.91 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 1.7% | 3.6% | 0.91 fJ | 1.39 fJ |
-| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_power | 55.5% | 87.9% | 59.70 fJ | 174.96 fJ |
+| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_power | 55.5% | 88.0% | 59.70 fJ | 174.96 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.5% | 1.3% | 0.38 fJ | 1.27 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | setup rise_constraint | | | 76.6 ps | 148.2 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | setup fall_constraint | | | 71.2 ps | 136.7 ps |
@@ -206,17 +232,17 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 3.3% | 10.0% | 9.4 ps | 14.7 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.6% | 4.0% | 1.2 ps | 7.3 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.9% | 1.4% | 2.2 ps | 8.6 ps |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power | 54.2% | 88.3% | 90.78 fJ | 264.12 fJ |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 2.2% | 6.7% | 1.88 fJ | 3.12 fJ |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power | 52.8% | 87.6% | 89.76 fJ | 261.72 fJ |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 1.2% | 3.7% | 1.00 fJ | 1.90 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power | 54.2% | 88.3% | 90.79 fJ | 264.15 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 2.2% | 6.4% | 1.88 fJ | 3.12 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power | 52.8% | 87.6% | 89.75 fJ | 261.72 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 1.2% | 3.7% | 0.99 fJ | 1.90 fJ |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | setup rise_constraint | | | 42.4 ps | 74.8 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | setup fall_constraint | | | 36.5 ps | 64.0 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | hold rise_constraint | | | 41.7 ps | 94.6 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | hold fall_constraint | | | 49.3 ps | 101.2 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | min_pulse_width rise_constraint | 64.6% | 89.7% | 1533.6 ps | 3712.5 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | min_pulse_width fall_constraint | 67.7% | 93.2% | 1596.8 ps | 3856.9 ps |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | pin CLK capacitance | +14.0% | | 0.42 fF (0.00344 vs 0.00302 pF) | |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | pin CLK capacitance | +14.1% | | 0.43 fF (0.00345 vs 0.00302 pF) | |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | pin D capacitance | +28.0% | | 0.46 fF (0.00211 vs 0.00165 pF) | |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | mean leakage, RESET_B high | -29.0% | | 870.3 vs 1225.8 pW | |
 
