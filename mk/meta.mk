@@ -46,6 +46,10 @@ $(META_D)/case/$(1)__$(2)__$(3).txt: $(META_SRC) $(call meta_net,$(1))
 	@mkdir -p $$(@D)
 	@echo "[meta] start $(1) $(2) $(3)"
 	@tclsh bench/meta/meta.tcl $(1) $(word 1,$(subst _, ,$(2))) $(word 2,$(subst _, ,$(2))) $(3) $$@ > $$@.log 2>&1 \
+	  || { grep -q 'is not resolved to that offset' $$@.log \
+	       && mv $$@.log $$@.normal.log \
+	       && echo "[meta] $(1) $(2) $(3): balance point not resolved at the normal tolerances; re-run at the tight ones" \
+	       && tclsh bench/meta/meta.tcl $(1) $(word 1,$(subst _, ,$(2))) $(word 2,$(subst _, ,$(2))) $(3) $$@ tight > $$@.log 2>&1; } \
 	  || { cat $$@.log >&2; exit 1; }
 	@echo "[meta] done  $(1) $(2) $(3) ($$$$(grep -o 'wall_s [0-9.]*' $$@ | cut -d' ' -f2) s; $$$$(ls $(META_D)/case/*.txt $(META_D)/tight/*.txt 2>/dev/null | wc -l)/$(META_NTOT) finished)"
 endef

@@ -43,20 +43,23 @@ proc rpt::sci {x} { format %.2e $x }
 # one tau shared by the two sides of the balance point (the same latch in the
 # same data state) and one t0 per side.
 proc rpt::point {dir cell pt {sub case}} {
-    set cases {}; set br {}; set t0s {}
+    set cases {}; set br {}; set t0s {}; set taus {}
     set res [dict create]
     set lo 1; set his {}; set rmss {}; set maxr 0; set spread 0
     foreach d {rise fall} {
         set c [load [file join $dir $sub ${cell}__${pt}__$d.txt]]
         dict set cases $d $c
-        set b {}
+        set b {}; set sides {}
         foreach sd {cap nocap} {
-            set f [branch $c $sd]
+            # a side with no linear region is left out of the fit and named
+            # in the report (its T0 term is missing: T0 is then a lower bound)
+            if {[catch {branch $c $sd} f]} { dict lappend res nofit $f; continue }
             dict set res fit_$d/$sd $f
-            lappend b [dict get $f pts]
+            lappend b [dict get $f pts]; lappend sides $sd
             set lo [expr {min($lo, [dict get $f lo])}]
             lappend his [dict get $f hi]
         }
+        if {![llength $b]} { error [join [dict get $res nofit] "; "] }
         set j [fit::joint $b]
         set tau [dict get $j tau]
         dict set res tau_$d $tau
@@ -64,12 +67,17 @@ proc rpt::point {dir cell pt {sub case}} {
         dict set res T0_$d [fit::T0 $tau [dict get $j t0s]]
         lappend rmss [dict get $j rms]
         set maxr [expr {max($maxr, [dict get $j maxres])}]
-        set tc [dict get $res fit_$d/cap tau]; set tn [dict get $res fit_$d/nocap tau]
-        set spread [expr {max($spread, abs($tc - $tn) / $tau)}]
+        if {[llength $sides] == 2} {
+            set tc [dict get $res fit_$d/cap tau]; set tn [dict get $res fit_$d/nocap tau]
+            set spread [expr {max($spread, abs($tc - $tn) / $tau)}]
+        } else {
+            dict set res one_sided_$d [lindex $sides 0]
+        }
         lappend br {*}$b
         lappend t0s {*}[dict get $j t0s]
+        foreach _ $b { lappend taus $tau }
     }
-    dict set res taus [list [dict get $res tau_rise] [dict get $res tau_rise] [dict get $res tau_fall] [dict get $res tau_fall]]
+    dict set res taus $taus
     dict set res tauw [expr {max([dict get $res tau_rise], [dict get $res tau_fall])}]
     dict set res rms [tcl::mathfunc::max {*}$rmss]
     dict set res maxres $maxr
@@ -163,6 +171,19 @@ proc rpt::main {argv} {
     lappend L "- Netlists: Magic C-extracted (\`ext2spice cthresh 0\`) layout of each cell (\`build/spice/CELL.pex.spice\`); sg13g2_dfrbp_1 extracted the same way from the kit GDS at run time (\`build/kitff/\`, never committed). \`pre_layout=0\` on every extracted device. For a synchroniser the whole cell is simulated and the first stage's master is observed, so the first stage sees the second stage as laid out."
     lappend L "- Drive: CLK pin from sehold_inv_x2, D pin from sehold_inv_x1 (both extracted), each fed by a tanh source with 50 ps 20-80 % edges. Measured 20-80 % slews at the pins (tt 27 C): CLK [ps [dict get $any clk_slew]] ps, D [ps [expr {abs([dict get $any d_slew])}]] ps. Load on Q: four sehold_inv_x1 inputs (FO4 of X1). Kit cell: RESET_B tied to VDD, Q_N open."
     lappend L "- ngspice 45, PSP models \`cornerMOSlv.lib\` mos_tt (1.2 V) / mos_ss (1.08 V); options [dict get $opts reltol] reltol, [dict get $opts method] integration, max step [expr {[dict get $opts maxstep]*1e12}] ps, abstol 1e-13, vntol 1e-7, chgtol 1e-17; smooth sources so tight tolerances never stop at PWL corners. These settings were chosen on the hardest cases: trapezoidal integration at reltol 1e-4 gave spurious outcome flips a few fs from the balance point in the ACFF at tt -40 C, D falling (finite resolution times on both sides of a flip: not a metastable point, an integrator artefact), and gear at reltol 1e-5 left the not-captured branch of the ACFF at ss 150 C, D falling, bounded below 1e-15 s (about 2.47 ns instead of rising on to 2.87 ns at 1e-17 s); at reltol 1e-6 both are gone and the resolution times agree within 2 ps with reltol 1e-7 and a 1 ps or 0.5 ps step. Every case also checks itself: each sweep point must land on its expected side. One thread per ngspice (\`set num_threads=1\`), many runs in parallel."
+    # cases re-run at the tight tolerances (mk/meta.mk: the normal run's
+    # balance point was not resolved to the smallest sweep offsets)
+    set retried {}
+    dict for {c cp} $res {
+        dict for {pt p} $cp {
+            foreach d {rise fall} {
+                if {[dict exists $p cases $d tight] && [dict get $p cases $d tight]} { lappend retried "$c $pt $d"; set topts [dict get $p cases $d opts] }
+            }
+        }
+    }
+    if {[llength $retried]} {
+        lappend L "- Re-run at the tight tolerances (reltol [dict get $topts reltol], max step [expr {[dict get $topts maxstep]*1e12}] ps, bracket [dict get $topts bisect] s), because at the normal ones a sweep point within 1e-16 s of the balance point landed on the wrong side (the case's self-check stopped it; its log is kept as CASE.txt.normal.log): [join $retried {; }]."
+    }
     lappend L "- Balance point: the D edge is bisected against the capture CLK edge until the bracket is below [dict get $opts bisect] s; each step only asks on which side the first-stage master ends; a failed simulation aborts the case. D times are written into the deck with 20 digits."
     lappend L "- Sweep: |dt - dt0| from 1e-17 s to 1e-10 s, 3 points per decade, on both sides (D earlier: captured; later: not captured, until the master no longer crosses). Each point must land on the expected side, which checks that the balance point is resolved well below the smallest offset."
     lappend L "- Resolution time: from the CLK pin crossing VDD/2 to the moment the two nodes of the first-stage master latch differ by VDD/2 (the master nodes are found by topology in the extracted netlist: the cross-coupled pair nearest to D; where both drive a static inverter outside the pair, as the ACFF's M/MB drive N1/N2, the inverter outputs are read, because the ACFF holds one of M/MB at a degraded level (|Vtp| or VDD - Vtn) in a settled state while N1/N2 swing rail to rail). Q is a poor place to read tau: the slave and the Q inverter add a delay that itself depends on how slowly the master leaves the metastable point, which bends the Q curve near the balance point and far from it (Q points are plotted beside the master's)."
@@ -171,15 +192,22 @@ proc rpt::main {argv} {
     lappend L "" "## tau and T0 per cell, corner and temperature" ""
     lappend L "| cell | corner | T (C) | tau rise / fall (ps) | T0 rise / fall (s) | CLK->Q rise / fall (ps) | dt0 at pins rise / fall (ps) | fit range (s) | rms / max residual (ps) | branch spread | master nodes read: schematic (extracted) |"
     lappend L "|---|---|---|---|---|---|---|---|---|---|---|"
+    set onesided {}
     foreach c $cells {
         foreach pt $points {
             set p [dict get $res $c $pt]
             lassign [split $pt _] cn t
             set r [dict get $p cases rise]; set fl [dict get $p cases fall]
-            lappend L "| $c | $cn [dict get $r vdd] V | $t | [ps [dict get $p tau_rise] 2] / [ps [dict get $p tau_fall] 2] | [sci [dict get $p T0_rise]] / [sci [dict get $p T0_fall]] | [ps [dict get $r tcq_nom]] / [ps [dict get $fl tcq_nom]] | [ps [dict get $r dt0_pin]] / [ps [dict get $fl dt0_pin]] | [format %.1e [dict get $p lo]] to [format %.1e [dict get $p himin]] / [format %.1e [dict get $p himax]] | [format %.2f [expr {[dict get $p rms]*1e12}]] / [format %.2f [expr {[dict get $p maxres]*1e12}]] | [format %.1f [expr {[dict get $p spread]*100}]] % | [mnodes $r] |"
+            set mk {}
+            foreach d {rise fall} { if {[dict exists $p one_sided_$d]} { dict set mk $d " (one side)" } else { dict set mk $d "" } }
+            if {[dict exists $p nofit]} { lappend onesided {*}[dict get $p nofit] }
+            lappend L "| $c | $cn [dict get $r vdd] V | $t | [ps [dict get $p tau_rise] 2][dict get $mk rise] / [ps [dict get $p tau_fall] 2][dict get $mk fall] | [sci [dict get $p T0_rise]][dict get $mk rise] / [sci [dict get $p T0_fall]][dict get $mk fall] | [ps [dict get $r tcq_nom]] / [ps [dict get $fl tcq_nom]] | [ps [dict get $r dt0_pin]] / [ps [dict get $fl dt0_pin]] | [format %.1e [dict get $p lo]] to [format %.1e [dict get $p himin]] / [format %.1e [dict get $p himax]] | [format %.2f [expr {[dict get $p rms]*1e12}]] / [format %.2f [expr {[dict get $p maxres]*1e12}]] | [format %.1f [expr {[dict get $p spread]*100}]] % | [mnodes $r] |"
         }
     }
     lappend L "" "CLK->Q: CLK pin to Q at VDD/2 with D 1 ns before the edge; for a synchroniser after its N clock edges (from the last edge). dt0: D-to-CLK offset at the pins at the balance point (positive: D before CLK). Fit range: |dt - dt0| from the lowest start to the end of the linear region, shortest / longest over the four branches (both sides, rise and fall). In the ACFF the two sides of one direction can differ in slope by a few % even at the smallest offsets: the not-captured side resolves some 100-300 ps later, so the two sides sample the master's growth rate at different times after the edge, and that rate drifts slowly (our reading of the data: the increments per third of a decade change smoothly along each branch); the joint tau averages them and the branch spread column shows by how much they differ."
+    if {[llength $onesided]} {
+        lappend L "" "**(one side)**: one side of the balance point has no run of 6 sweep points on a line within 2 % of tau, so tau is fitted on the other side alone and T0 holds only that side's term: T0 is a lower bound there and the MTBF below an upper bound. Sides left out: [join $onesided {; }]."
+    }
     # MTBF
     lappend L "" "## MTBF example: fc = [expr {$FC/1e6}] MHz, fd = [expr {$FD/1e6}] MHz" ""
     lappend L "log10(MTBF / years), with tr = (N - 1) clock periods to resolve for an N-stage synchroniser (one period for two stages), using the first stage's tau and T0 of both data directions (the stage that meets the asynchronous edge). This is an upper estimate: the slave, the next stage's setup and clock skew eat into the period, and later stages, when they are slower, would count too." ""
