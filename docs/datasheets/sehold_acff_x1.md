@@ -25,9 +25,9 @@ At input slew 0.2 ns, load 0.02 pF (ns; 50 % to 50 %, transitions 20-80 %).
 
 | corner | CLK->Q rise | CLK->Q fall | transition rise | transition fall | internal energy rise / fall (fJ) |
 |---|---|---|---|---|---|
-| tt_1p20V_27C | 0.3746 | 0.3323 | 0.1092 | 0.0816 | 28.61 / 21.95 |
+| tt_1p20V_27C | 0.3742 | 0.3323 | 0.1098 | 0.0816 | 28.56 / 21.95 |
 | ss_1p08V_125C | 0.5449 | 0.4833 | 0.1735 | 0.1326 | 20.57 / 15.82 |
-| ss_1p08V_150C | 0.5497 | 0.4816 | 0.1741 | 0.1356 | 21.22 / 16.06 |
+| ss_1p08V_150C | 0.5498 | 0.4822 | 0.1741 | 0.1356 | 21.23 / 16.18 |
 
 ![delay vs load](../../build/datasheets/sehold_acff_x1_delay.png)
 
@@ -40,9 +40,9 @@ At D and CLK slew 0.2 ns (ns; the larger of D rising / falling).
 
 | corner | setup | hold | min CLK high | min CLK low |
 |---|---|---|---|---|
-| tt_1p20V_27C | 0.5169 | -0.2893 | 0.4021 | 0.3573 |
-| ss_1p08V_125C | 0.7890 | -0.3556 | 0.5284 | 0.5335 |
-| ss_1p08V_150C | 0.7788 | -0.3472 | 0.5310 | 0.5207 |
+| tt_1p20V_27C | 0.5166 | -0.2887 | 0.4022 | 0.3573 |
+| ss_1p08V_125C | 0.7884 | -0.3554 | 0.5284 | 0.5343 |
+| ss_1p08V_150C | 0.7775 | -0.3490 | 0.5311 | 0.5208 |
 
 ## Clock energy
 
@@ -54,7 +54,7 @@ power of the clock net, not here.
 
 | corner | CLK rise | CLK fall | CLK rise + fall | C(CLK) x VDD^2 |
 |---|---|---|---|---|
-| tt_1p20V_27C | 0.02 | -0.03 | -0.00 | 5.32 |
+| tt_1p20V_27C | 0.03 | -0.03 | -0.00 | 5.32 |
 | ss_1p08V_125C | 0.02 | -0.02 | -0.00 | 4.23 |
 | ss_1p08V_150C | 0.02 | -0.02 | -0.00 | 4.23 |
 
@@ -62,12 +62,23 @@ power of the clock net, not here.
 
 | corner | mean (pW) | min | max | states |
 |---|---|---|---|---|
-| tt_1p20V_27C | 730.4 | 220.6 | 2169.0 | 8 |
+| tt_1p20V_27C | 730.4 | 220.6 | 2169.1 | 8 |
 | ss_1p08V_125C | 2565.2 | 1167.0 | 6413.2 | 8 |
 | ss_1p08V_150C | 8026.4 | 3907.0 | 19268.1 | 8 |
 
 ## Metastability
 
-No figures for sehold_acff_x1 in reports/metastability.md yet.
+From reports/metastability.md:
+
+| cell | corner | T (C) | tau rise / fall (ps) | T0 rise / fall (s) | CLK->Q rise / fall (ps) | dt0 at pins rise / fall (ps) | fit range (s) | rms / max residual (ps) | branch spread | master nodes read: schematic (extracted) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sehold_acff_x1 | tt 1.2 V | -40 | 78.93 / 95.83 | 1.45e-08 / 1.42e-09 | 234.3 / 214.0 | 410.9 / 369.4 | 1.0e-17 to 4.6e-14 / 4.6e-13 | 1.03 / 3.21 | 0.6 % | N1, N2 (a_616_672#, a_1126_168#) |
+| sehold_acff_x1 | tt 1.2 V | 27 | 81.96 / 91.81 | 2.77e-09 / 6.40e-10 | 235.7 / 211.9 | 410.1 / 368.4 | 1.0e-17 to 4.6e-14 / 4.6e-13 | 1.38 / 4.01 | 0.9 % | N1, N2 (a_616_672#, a_1126_168#) |
+| sehold_acff_x1 | tt 1.2 V | 125 | 87.21 / 83.50 | 1.63e-09 / 6.41e-10 | 254.3 / 217.1 | 407.2 / 362.6 | 1.0e-17 to 4.6e-14 / 2.2e-12 | 3.95 / 7.52 | 3.5 % | N1, N2 (a_616_672#, a_1126_168#) |
+| sehold_acff_x1 | tt 1.2 V | 150 | 89.70 / 82.04 | 1.54e-09 / 6.54e-10 | 261.0 / 219.3 | 405.8 / 360.2 | 1.0e-17 to 1.0e-13 / 2.2e-12 | 6.29 / 12.09 | 5.1 % | N1, N2 (a_616_672#, a_1126_168#) |
+| sehold_acff_x1 | ss 1.08 V | -40 | 128.00 (one side) / 207.99 | 3.59e-11 (one side) / 9.42e+00 | 379.9 / 368.9 | 728.4 / 654.7 | 1.0e-17 to 2.2e-15 / 4.6e-13 | 1.97 / 5.53 | 0.9 % | N1, N2 (a_616_672#, a_1126_168#) |
+| sehold_acff_x1 | ss 1.08 V | 150 | 139.24 / 157.16 | 5.53e-09 / 1.03e-09 | 397.8 / 350.9 | 669.9 / 589.0 | 1.0e-17 to 1.0e-13 / 1.0e-12 | 2.21 / 5.48 | 0.7 % | N1, N2 (a_616_672#, a_1126_168#) |
+| 2 x sehold_acff_x1 | 2 | 8 | 10 | 10 | 10 | -14 | -0 |
+| 3 x sehold_acff_x1 | 3 | 31 | 33 | 35 | 34 | -3 | 13 |
 
 Other corners: views/lib/sehold_<corner>.lib; method and kit comparison: reports/liberty.md.
