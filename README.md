@@ -141,7 +141,7 @@ an OpenROAD flow of your own.
 | build, clean checkout | `make -j8` | about 10 min (the ACFF synchronisers' routing is the long pole: 3-6 min each) |
 | gate, last CI run (2 cores, `.ci/run`: build + gate) | `.ci/run` | 1359 s in all (that run failed 4 checks, fixed since; it had no metastability re-measure yet) |
 | Liberty, 7 corners x 17 cells | `make -j8 lib` | 6117 s wall, shared with the metastability sweep on the same 8 cores; each synchroniser takes 15-35 min per corner |
-| metastability sweep, 86 cases | `make metastability` | 6939 s wall on 8 cores (shared with `make lib`) |
+| metastability sweep, 86 cases | `make metastability` | 6939 s wall on 8 cores (shared with `make lib`); the ACFF synchronisers' 24 cases were re-run after their landing change (7-15 min each; one at the tight tolerances, 862 s) |
 | flop report, 8 cells | `make report-flops FF_JOBS=4` | 460 s |
 
 An unchanged cell keeps its GDS/LEF/netlist time stamps when rebuilt, so
