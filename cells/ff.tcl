@@ -52,6 +52,7 @@ proc sehold::ff_pad {x yc mw mh} {
 proc sehold::ff_build {name nsites x0 rows pins keep {order {}} {m3 {}} {regions {}}} {
     variable NACT_TOP; variable PACT_BOT; variable NBAR; variable PBAR; variable H
     variable L; variable F_PITCH; variable width; variable FF_LEVELS; variable cellname
+    variable M2_EDGE
     begin $name $nsites
     frame 1
     set W $width
@@ -226,12 +227,9 @@ proc sehold::ff_build {name nsites x0 rows pins keep {order {}} {m3 {}} {regions
         if {$m2w < 0.29 - 1e-9 || $m2w * ($m2y1 - $m2y0) < 0.144 - 1e-9 || $m2y0 > $jy - 0.145 || $m2y1 < $jy + 0.145} {
             fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 must enclose the via at $jy and hold 0.144 um2"
         }
-        # A block's power grid drops Via1/Via2 stacks onto the Metal1 rails;
-        # their Metal2 reaches 0.145 from the cell edge (OpenROAD pdngen,
-        # 0.29-high landing on the 0.48 rail), so cell Metal2 keeps
-        # 0.145 + M2.b 0.21 = 0.355 from the top and bottom edges.
-        if {$m2y0 < 0.355 - 1e-9 || $m2y1 > $H - 0.355 + 1e-9} {
-            fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 comes within 0.355 um of a rail edge (power-grid via stacks, M2.b)"
+        # cell Metal2 keeps M2_EDGE from the top and bottom edges (template)
+        if {$m2y0 < $M2_EDGE - 1e-9 || $m2y1 > $H - $M2_EDGE + 1e-9} {
+            fail "$name: Metal3 join's Metal2 landing $m2y0..$m2y1 comes within $M2_EDGE um of a rail edge (power-grid via stacks, M2.b)"
         }
         foreach jn $jnets jx $jxs {
             lappend fixed [list $jn m1 [nm [expr {$jx-0.16}]] [nm [expr {$jy-0.145}]] [nm [expr {$jx+0.16}]] [nm [expr {$jy+0.145}]]]

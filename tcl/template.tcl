@@ -26,6 +26,9 @@ namespace eval sehold {
     variable PACT_MAX 4.56           ;# highest PMOS Activ edge (pSD.i, pSD.d1)
     variable PBAR     {2.92 3.22}    ;# PMOS gate poly bar
     variable EDGE_CLR 0.36           ;# Activ keep-out from a cell edge
+    variable M2_EDGE  0.355          ;# Metal2 keep-out from the top/bottom edge: a block's
+                                     ;# power-grid Via1/Via2 landing reaches 0.145 into the
+                                     ;# cell (pdngen, 0.29 high on the rail) + M2.b 0.21
     # --- generator geometry (sg13_lv_*mos, topc 0 botc 0, measured) -----
     variable F_PITCH  0.51           ;# contact column pitch of a finger
     variable N_OFF    {0.0 0.18}     ;# Activ lower-left inside nmos child
