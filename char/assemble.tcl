@@ -40,7 +40,10 @@ proc assemble {argv} {
  new value and crosses 50 % once (load [char::fc [lindex $LOAD $char::MID_LOAD]] pF), to 2 ps.
  Internal energy: mean of the VDD and VSS energies of a transition, less
  leakage and the load's C*VDD^2/2.
- Leakage: VDD * supply current once settled, per input state.
+ Leakage: VDD * supply current once settled, per input state;
+ cell_leakage_power is the mean of the cell's leakage_power states.
+ Hold constraints are keyed by the D edge after the clock, setup by the
+ D edge before it.
 */
 library ($name) \{
   technology (cmos);

@@ -647,6 +647,50 @@ proc char::step {desc corner msg} {
     flush stdout
 }
 
+# The setup_rising or hold_rising timing group of pin D.  Liberty keys a
+# constraint by the edge of the constrained pin (D) that the check is about:
+# for setup the D edge before the clock, for hold the D edge after it.  A
+# search point {mode dir ds cs} names the Q direction 'dir' (D goes old ->
+# new before the edge, flop_seq); in hold mode D then moves back new -> old
+# after the edge, so its D edge is the opposite of 'dir'.
+proc char::cons_group {desc res mode} {
+    variable CSLEW
+    set s "      timing () \{\n        related_pin : \"[dict get $desc clk]\";\n        timing_type : ${mode}_rising;\n"
+    foreach key {rise_constraint fall_constraint} dedge {rise fall} {
+        set dir [expr {$mode eq "hold" ? ($dedge eq "rise" ? "fall" : "rise") : $dedge}]
+        set rows {}
+        foreach ds $CSLEW {
+            set row {}
+            foreach cs $CSLEW { lappend row [dict get $res [list $mode $dir $ds $cs]] }
+            lappend rows $row
+        }
+        append s [table "        " $key constraint_template $CSLEW $CSLEW $rows {ft ft}]
+    }
+    return "$s      \}\n"
+}
+
+# -only hold: re-run only the hold searches and put the new hold_rising group
+# into a copy of an existing fragment of the same cell and corner (base);
+# every other line of the base is kept as it is.
+proc char::frag_flop_hold {desc corner base} {
+    variable CSLEW; variable ctx
+    set work [dict get $ctx work]
+    if {![file exists $base]} { fail "-base $base: no such fragment" }
+    set f [open $base]; set btext [read $f]; close $f
+    set cell [dict get $desc name]
+    if {[string first "  cell ($cell) \{" $btext] != 0} { fail "-base $base: not a fragment of cell $cell" }
+    set start [string first "      timing () \{\n        related_pin : \"[dict get $desc clk]\";\n        timing_type : hold_rising;\n" $btext]
+    if {$start < 0} { fail "-base $base: no hold_rising group of $cell" }
+    set end [string first "\n      \}\n" $btext $start]
+    set cpts {}
+    foreach dir {rise fall} { foreach ds $CSLEW { foreach cs $CSLEW { lappend cpts [list $dir $ds $cs] } } }
+    step $desc $corner "reference CLK->Q for the hold searches"
+    set refs [flop_refs $desc $corner $work $cpts]
+    step $desc $corner "hold searches ([llength $cpts] points)"
+    set res [csearch $desc $corner $work cons [lmap p $cpts {list hold {*}$p}] {hold {0.0 -3.0 5.0}} $refs]
+    return "[string range $btext 0 [expr {$start-1}]][cons_group $desc $res hold][string range $btext [expr {$end+9}] end]"
+}
+
 proc char::frag_flop {desc corner} {
     variable SLEW; variable LOAD; variable CSLEW; variable D_SLEW; variable ctx
     set cell [dict get $desc name]
@@ -728,19 +772,7 @@ proc char::frag_flop {desc corner} {
     append s "    pin ($D) \{\n      direction : input;\n"
     if {[dict get $desc ff] ne {}} { append s "      nextstate_type : data;\n" }
     append s "[pin_pg]      capacitance : [fc [expr {($cr+$cf)/2.0}]];\n      rise_capacitance : [fc $cr];\n      fall_capacitance : [fc $cf];\n      max_transition : [ft [lindex $SLEW end]];\n"
-    foreach mode {setup hold} {
-        append s "      timing () \{\n        related_pin : \"$C\";\n        timing_type : ${mode}_rising;\n"
-        foreach key {rise_constraint fall_constraint} dir {rise fall} {
-            set rows {}
-            foreach ds $CSLEW {
-                set row {}
-                foreach cs $CSLEW { lappend row [dict get $res [list $mode $dir $ds $cs]] }
-                lappend rows $row
-            }
-            append s [table "        " $key constraint_template $CSLEW $CSLEW $rows {ft ft}]
-        }
-        append s "      \}\n"
-    }
+    foreach mode {setup hold} { append s [cons_group $desc $res $mode] }
     append s "      internal_power () \{\n"
     append s [table "        " rise_power passive_template $SLEW {} [dict get $TP pw_d_rise] {fe}]
     append s [table "        " fall_power passive_template $SLEW {} [dict get $TP pw_d_fall] {fe}]
@@ -770,9 +802,9 @@ proc char::frag_flop {desc corner} {
 # ================================================================ main
 proc char::main {argv} {
     variable ctx; variable SLEW; variable LOAD; variable CSLEW; variable CORNERS; variable root
-    set opt [dict create -index lib -work {}]
+    set opt [dict create -index lib -work {} -only {} -base {}]
     foreach {k v} $argv {
-        if {$k ni {-cell -corner -out -work -index}} { fail "unknown option '$k' (use -cell -corner -out -work -index)" }
+        if {$k ni {-cell -corner -out -work -index -only -base}} { fail "unknown option '$k' (use -cell -corner -out -work -index -only -base)" }
         dict set opt $k $v
     }
     foreach k {-cell -corner -out} { if {![dict exists $opt $k]} { fail "missing option $k" } }
@@ -801,7 +833,15 @@ proc char::main {argv} {
         if {$p ni $ports} { fail "$cell: pin '$p' is not a port of [dict get $desc source] (ports: $ports)" }
     }
     set t0 [clock milliseconds]
-    set frag [frag_[dict get $desc kind] $desc $corner]
+    switch -- [dict get $opt -only] {
+        {} { set frag [frag_[dict get $desc kind] $desc $corner] }
+        hold {
+            if {[dict get $desc kind] ne "flop"} { fail "-only hold: $cell is not a clocked cell" }
+            if {[dict get $opt -base] eq {}} { fail "-only hold needs -base FRAG (the fragment to update)" }
+            set frag [frag_flop_hold $desc $corner [dict get $opt -base]]
+        }
+        default { fail "-only must be hold, not '[dict get $opt -only]'" }
+    }
     set out [dict get $opt -out]
     file mkdir [file dirname $out]
     set f [open $out.tmp w]; puts -nonewline $f $frag; close $f

@@ -72,3 +72,36 @@ datasheets: $(LIBS) char/datasheet.tcl char/png.tcl
 .PHONY: verilog-delays
 verilog-delays: views/lib/sehold_tt_1p20V_27C.lib char/verilog_delays.tcl
 	tclsh char/verilog_delays.tcl
+
+# ---- hold tables only (issue 11: hold constraints were keyed by the Q edge,
+# not by the D edge after the clock).  Re-runs only the hold searches of the
+# clocked cells and puts the new hold_rising groups into the committed
+# Liberty; every other line stays as it was (split + assemble is the identity,
+# char/split.tcl).  make -j8 lib-hold
+HOLD_CELLS := $(LIB_SLOW)
+HB         := $(B)/char/hold
+.PHONY: lib-hold
+lib-hold:
+	@t0=$$(date +%s); \
+	$(MAKE) --no-print-directory $(foreach c,$(LIB_CORNERS),$(foreach x,$(HOLD_CELLS),$(HB)/$(c)/$(x).frag)) && \
+	for c in $(LIB_CORNERS); do \
+	  tclsh char/assemble.tcl -corner $$c -name sehold_$$c -out views/lib/sehold_$$c.lib \
+	    $(foreach x,$(LIB_CELLS),$(if $(filter $(x),$(HOLD_CELLS)),$(HB)/$$c/$(x).frag,$(HB)/$$c/base/$(x).frag)) || exit 1; \
+	  echo "[lib-hold] views/lib/sehold_$$c.lib"; \
+	done; \
+	echo "[lib-hold] $(words $(LIB_CORNERS)) corners x $(words $(HOLD_CELLS)) cells: wall time $$(( $$(date +%s) - t0 )) s"
+
+# the base: the committed Liberty as it was before the first lib-hold run
+# (no prerequisite: a rerun must not split its own output again)
+$(HB)/%/base.stamp:
+	@tclsh char/split.tcl -lib views/lib/sehold_$*.lib -outdir $(HB)/$*/base && touch $@
+
+define HOLD_RULES
+$(HB)/$(1)/$(2).frag: $(HB)/$(1)/base.stamp $(B)/gds/$(2).gds $(CHAR_SRC)
+	@echo "[lib-hold] $(2) $(1)"
+	@mkdir -p $(B)/log
+	@tclsh char/char.tcl -cell $(2) -corner $(1) -only hold -base $(HB)/$(1)/base/$(2).frag -work $(HB)/work/$(1)/$(2) -out $$@ > $(B)/log/hold.$(1).$(2).log 2>&1 \
+	  && tail -n 1 $(B)/log/hold.$(1).$(2).log \
+	  || { tail -n 20 $(B)/log/hold.$(1).$(2).log >&2; exit 1; }
+endef
+$(foreach c,$(LIB_CORNERS),$(foreach x,$(HOLD_CELLS),$(eval $(call HOLD_RULES,$(c),$(x)))))

@@ -14,8 +14,9 @@
 #    Q after N edges, timed from the last.
 #  - setup (D rise/fall): smallest D-before-CLK offset at which the timing
 #    metric stays within +10 % of nominal (bisection to SEARCH_TOL).
-#  - hold (D rise/fall): D goes to the new value 1 ns before the edge and
-#    back at offset h after it; smallest h with the metric within +10 %.
+#  - hold (D rise/fall, the D edge after the clock): D goes to the other
+#    value 1 ns before the edge and back at offset h after it (the edge the
+#    hold is named by); smallest h with the metric within +10 %.
 #    Offsets are measured at the pins (D 50 % to CLK 50 %).
 #    The metric is CLK->Q for a flop. For a synchroniser the new D reaches Q
 #    only N-1 cycles later, so the metric is the first stage's: CLK to its
@@ -279,10 +280,12 @@ proc ff::main {argv} {
         setup_good $ctx $dnew $nom $s
         set r $::ff::lastrun
         dict set res setup_$name [expr {[dict get $r tclkpin] - [lindex [dict get $r tds] 0]}]
+        # hold is named by the D edge after the clock (Liberty's key): D goes
+        # to dnew before the edge and back to 1-dnew after it
         set h [bisect [expr {-$EARLY}] 500e-12 [list ff::hold_good $ctx $dnew $nom]]
         hold_good $ctx $dnew $nom $h
         set r $::ff::lastrun
-        dict set res hold_$name [expr {[lindex [dict get $r tds] 1] - [dict get $r tclkpin]}]
+        dict set res hold_[expr {$dnew ? "fall" : "rise"}] [expr {[lindex [dict get $r tds] 1] - [dict get $r tclkpin]}]
     }
     # power
     set p0 [power $ctx 0]; set p1 [power $ctx 1]
