@@ -108,13 +108,31 @@ Damage of your own, any file:
     tclsh bench/ff/func.tcl TOP tt --netlist DIR/TOP.pex.spice [--expect-fail]
     tclsh char/resim.tcl -lib X.lib [-cells "a b"]
 
-### Liberty, datasheets (heavy: not in the gate; the gate re-simulates one arc per cell)
+### Liberty, datasheets (heavy: not in the gate; the gate re-measures every cell with xcheck)
 
     make -j8 lib        # characterise all cells at 7 corners -> views/lib/sehold_<corner>.lib (ngspice; prints wall time)
+    make -j8 lib-hold   # re-run only the hold searches of the clocked cells into the committed Liberty
     make -j6 lib-cal    # calibration: characterise kit sg13g2_inv_1 / sg13g2_dfrbp_1 (extracted from the kit GDS into build/)
     make lib-report     # reports/liberty.md: sehold vs kit at typ/slow/fast, calibration errors
     make pictures datasheets   # docs/datasheets/<cell>.md (+ PNGs under build/)
     make verilog-delays # specify numbers of views/verilog/sehold.v from the tt 27 C Liberty
+
+Hold constraints are keyed by the D edge after the clock (`hold_rising`
+`rise_constraint`: D rises after CLK), setup by the D edge before it; the
+Liberty header says so.
+
+### Independent re-simulation of the Liberty (xcheck)
+
+`xcheck/` re-measures a Liberty file with its own benches, sharing no code
+with `char/` (method, tolerances and their reasons: `xcheck/README.md`):
+
+    make xcheck LIB=views/lib/sehold_tt_1p20V_27C.lib      # one line per entry: ok|FAIL cell pin entry point liberty= sim= ratio=
+    make xcheck-limits LIB=views/lib/sehold_tt_1p20V_27C.lib   # copies just past every limit, and damaged copies, must fail
+    make xcheck-all     # every corner, two points per table -> reports/xcheck.md
+    make xcheck-reports # reports/cells.md and reports/flops.md figures re-measured
+
+The gate runs it on every cell of tt 27 C (with the limit cases), ss 1.08 V
+125 C and ff 1.32 V -40 C, and on the two reports.
 
 Icarus Verilog 13 ignores `$setup`/`$hold`/`$width`; the flop models carry
 behavioural checks under `` `define SEHOLD_BEHAV_CHECKS`` that Icarus runs.
