@@ -41,7 +41,7 @@ At D and CLK slew 0.2 ns (ns; the larger of D rising / falling).
 | corner | setup | hold | min CLK high | min CLK low |
 |---|---|---|---|---|
 | tt_1p20V_27C | 0.1153 | 0.0379 | 0.2531 | 0.2802 |
-| ss_1p08V_125C | 0.1916 | 0.0569 | 0.3336 | 0.3860 |
+| ss_1p08V_125C | 0.1916 | 0.0574 | 0.3336 | 0.3860 |
 | ss_1p08V_150C | 0.1904 | 0.0585 | 0.3306 | 0.3801 |
 
 ## Clock energy
