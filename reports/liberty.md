@@ -182,14 +182,14 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 2.6% | 8.2% | 10.3 ps | 19.1 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.5% | 1.7% | 2.1 ps | 10.7 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.9% | 2.7% | 2.3 ps | 8.4 ps |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power | 56.5% | 88.6% | 74.94 fJ | 218.04 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power | 56.5% | 88.6% | 74.95 fJ | 218.04 fJ |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 1.8% | 4.7% | 1.28 fJ | 2.04 fJ |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power | 54.9% | 87.8% | 73.95 fJ | 217.27 fJ |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.8% | 2.4% | 0.60 fJ | 1.41 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power | 54.9% | 87.8% | 73.95 fJ | 217.25 fJ |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.8% | 2.5% | 0.60 fJ | 1.42 fJ |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | setup rise_constraint | | | 58.3 ps | 102.9 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | setup fall_constraint | | | 46.4 ps | 83.9 ps |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | hold rise_constraint | | | 57.3 ps | 133.2 ps |
-| tt_1p20V_25C | sg13g2_dfrbp_1 | hold fall_constraint | | | 59.6 ps | 135.3 ps |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | hold rise_constraint | | | 13.6 ps | 53.2 ps |
+| tt_1p20V_25C | sg13g2_dfrbp_1 | hold fall_constraint | | | 33.5 ps | 64.6 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | min_pulse_width rise_constraint | 59.0% | 85.7% | 1441.5 ps | 3545.4 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | min_pulse_width fall_constraint | 65.2% | 89.1% | 1504.8 ps | 3685.1 ps |
 | tt_1p20V_25C | sg13g2_dfrbp_1 | pin CLK capacitance | +18.7% | | 0.52 fF (0.00332 vs 0.00280 pF) | |
@@ -207,14 +207,14 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 2.1% | 7.2% | 13.1 ps | 24.3 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.6% | 3.1% | 2.3 ps | 9.3 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.8% | 5.6% | 2.3 ps | 9.2 ps |
-| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power | 57.3% | 88.6% | 60.58 fJ | 175.91 fJ |
+| ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power | 57.3% | 88.7% | 60.58 fJ | 175.91 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 1.7% | 3.6% | 0.91 fJ | 1.39 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_power | 55.5% | 88.0% | 59.70 fJ | 174.96 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 0.5% | 1.3% | 0.38 fJ | 1.27 fJ |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | setup rise_constraint | | | 76.6 ps | 148.2 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | setup fall_constraint | | | 71.2 ps | 136.7 ps |
-| ss_1p08V_125C | sg13g2_dfrbp_1 | hold rise_constraint | | | 70.1 ps | 180.4 ps |
-| ss_1p08V_125C | sg13g2_dfrbp_1 | hold fall_constraint | | | 100.7 ps | 218.6 ps |
+| ss_1p08V_125C | sg13g2_dfrbp_1 | hold rise_constraint | | | 19.6 ps | 60.1 ps |
+| ss_1p08V_125C | sg13g2_dfrbp_1 | hold fall_constraint | | | 66.7 ps | 145.0 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | min_pulse_width rise_constraint | 52.0% | 79.7% | 1310.0 ps | 3297.1 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | min_pulse_width fall_constraint | 58.2% | 83.4% | 1378.3 ps | 3450.8 ps |
 | ss_1p08V_125C | sg13g2_dfrbp_1 | pin CLK capacitance | +22.5% | | 0.59 fF (0.00320 vs 0.00261 pF) | |
@@ -232,14 +232,14 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q cell_fall | 3.3% | 10.0% | 9.4 ps | 14.7 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_transition | 0.6% | 4.0% | 1.2 ps | 7.3 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_transition | 0.9% | 1.4% | 2.2 ps | 8.6 ps |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power | 54.2% | 88.3% | 90.79 fJ | 264.15 fJ |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 2.2% | 6.4% | 1.88 fJ | 3.12 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power | 54.2% | 88.3% | 90.79 fJ | 264.12 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q rise_power + C*VDD^2/2 | 2.2% | 6.7% | 1.88 fJ | 3.12 fJ |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power | 52.8% | 87.6% | 89.75 fJ | 261.72 fJ |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 1.2% | 3.7% | 0.99 fJ | 1.90 fJ |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | CLK->Q fall_power + C*VDD^2/2 | 1.2% | 3.4% | 0.99 fJ | 1.92 fJ |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | setup rise_constraint | | | 42.4 ps | 74.8 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | setup fall_constraint | | | 36.5 ps | 64.0 ps |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | hold rise_constraint | | | 41.7 ps | 94.6 ps |
-| ff_1p32V_m40C | sg13g2_dfrbp_1 | hold fall_constraint | | | 49.3 ps | 101.2 ps |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | hold rise_constraint | | | 18.0 ps | 52.1 ps |
+| ff_1p32V_m40C | sg13g2_dfrbp_1 | hold fall_constraint | | | 27.8 ps | 51.7 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | min_pulse_width rise_constraint | 64.6% | 89.7% | 1533.6 ps | 3712.5 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | min_pulse_width fall_constraint | 67.7% | 93.2% | 1596.8 ps | 3856.9 ps |
 | ff_1p32V_m40C | sg13g2_dfrbp_1 | pin CLK capacitance | +14.1% | | 0.43 fF (0.00345 vs 0.00302 pF) | |
@@ -256,7 +256,7 @@ settled to within 1 % of VDD before the leakage reference (the window's last 1 n
 | sg13g2_dfrbp_1 delay/transition (relative error) | 2.4 % | 6.0 % |
 | sg13g2_dfrbp_1 CLK->Q energy + C*VDD^2/2 (relative error) | 1.4 % | 2.2 % |
 | sg13g2_dfrbp_1 setup (mean abs error of a table) | 55.2 ps | 76.6 ps |
-| sg13g2_dfrbp_1 hold (mean abs error of a table) | 63.1 ps | 100.7 ps |
+| sg13g2_dfrbp_1 hold (mean abs error of a table) | 29.9 ps | 66.7 ps |
 | sg13g2_dfrbp_1 pin capacitance (relative error) | 25.4 % | 36.6 % |
 | sg13g2_dfrbp_1 leakage (relative error) | 16.3 % | 29.0 % |
 
