@@ -1,6 +1,7 @@
 # xcheck/limits.tcl: prove that the suite fails where it should.
 #
 #   tclsh xcheck/limits.tcl -lib FILE [-jobs N] [-work DIR] [-cells "A B"]
+#   tclsh xcheck/limits.tcl -reports [-jobs N] [-work DIR]
 #
 # 1. Runs xcheck on FILE (must pass) and keeps its rows.
 # 2. Just past the limits: for one entry of every entry type (per cell
@@ -101,11 +102,12 @@ proc xl::judge {name want lib cell pin entry work} {
 
 proc xl::main {argv} {
     set opt [dict create -jobs 1 -work {} -cells {}]
+    if {[lindex $argv 0] eq "-reports"} { return [reports [lrange $argv 1 end]] }
     foreach {k v} $argv {
-        if {$k ni {-lib -jobs -work -cells}} { xsp::fail "unknown option '$k' (use -lib -jobs -work -cells)" }
+        if {$k ni {-lib -jobs -work -cells}} { xsp::fail "unknown option '$k' (use -lib -jobs -work -cells, or -reports -jobs -work)" }
         dict set opt $k $v
     }
-    if {![dict exists $opt -lib]} { xsp::fail "missing -lib FILE" }
+    if {![dict exists $opt -lib]} { xsp::fail "missing -lib FILE (or -reports)" }
     set lib [file normalize [dict get $opt -lib]]
     set work [expr {[dict get $opt -work] ne {} ? [dict get $opt -work] : "[file dirname $::XDIR]/build/xcheck"}]
     set work [file normalize $work]
@@ -202,6 +204,82 @@ proc xl::damaged {text dir work cls} {
         spit $dir/d[incr n].lib [eval $script]
         judge "damaged: $name" FAIL $dir/d$n.lib $cell $pin $entry $work
     }
+}
+
+# ---- the report figures (xcheck/reports.tcl): copies of reports/cells.md
+# and reports/flops.md with one figure of every kind moved to sim +-1.01 x
+# its band (must FAIL, naming cell and figure) and +-0.99 x (must pass)
+proc xl::reports {argv} {
+    set root [file dirname $::XDIR]
+    set opt [dict create -jobs 1 -work $root/build/xcheck/reports]
+    foreach {k v} $argv {
+        if {$k ni {-jobs -work}} { xsp::fail "unknown option '$k' (with -reports: -jobs -work)" }
+        dict set opt $k $v
+    }
+    set work [file normalize [dict get $opt -work]]
+    set dir $work/limits; file delete -force $dir; file mkdir $dir
+    puts "limits: reports.tcl on reports/cells.md and reports/flops.md"; flush stdout
+    if {[catch {exec tclsh $::XDIR/reports.tcl -jobs [dict get $opt -jobs] -work $work -rows $dir/rows.txt > $dir/original.log 2>@1}]} {
+        puts [slurp $dir/original.log]
+        xsp::fail "reports.tcl on the committed reports did not pass ($dir/original.log)"
+    }
+    set src [dict create cells.md [slurp $root/reports/cells.md] flops.md [slurp $root/reports/flops.md]]
+    set seen [dict create]; set n 0
+    foreach r [split [string trim [slurp $dir/rows.txt]] \n] {
+        lassign $r st rep cell fig rv sv kind scale col pos
+        if {[dict exists $seen $rep/$fig]} continue
+        dict set seen $rep/$fig 1
+        set band [expr {[xtol::band $kind [expr {$sv*$scale}]] / $scale}]
+        foreach f {1.01 -1.01 0.99 -0.99} {
+            set v [format %.6g [expr {$sv + $f*$band}]]
+            # a folder per copy: the report is named by its file name
+            file mkdir $dir/r[incr n]
+            set copy $dir/r$n/$rep
+            spit $copy [report_set [dict get $src $rep] $cell $col $pos $v]
+            set args [list -cells $cell -work $work -jobs 1 \
+                -cells-report [expr {$rep eq "cells.md" ? $copy : "$root/reports/cells.md"}] \
+                -flops-report [expr {$rep eq "flops.md" ? $copy : "$root/reports/flops.md"}]]
+            report_judge "$rep $cell $fig at sim[expr {$f > 0 ? "+" : "-"}][format %.2f [expr {abs($f)}]]x band ($v)" \
+                [expr {abs($f) > 1 ? "FAIL" : "ok"}] $args $rep $cell $fig
+        }
+    }
+    puts "limits: $xl::ncase cases, [expr {$xl::ncase - $xl::nbad}] as wanted"
+    puts "limits: [expr {$xl::ncase - $xl::nbad}] passed, $xl::nbad failed"
+    return [expr {$xl::nbad ? 1 : 0}]
+}
+# The report text with the figure of cell in column col (part pos of
+# "a / b", or the whole cell for pos -1) set to v
+proc xl::report_set {text cell col pos v} {
+    set lines [split $text \n]
+    set i [lsearch -regexp $lines "^\\|\\s*$cell\\s*\\|"]
+    if {$i < 0} { xsp::fail "no row of $cell" }
+    # the table's header: the first line of its block
+    for {set h $i} {$h > 0 && [string match |* [lindex $lines [expr {$h-1}]]]} {incr h -1} {}
+    set head [lmap c [lrange [split [lindex $lines $h] |] 1 end-1] { string trim $c }]
+    set k [lsearch -exact $head $col]
+    if {$k < 0} { xsp::fail "no column '$col'" }
+    set cells [split [lindex $lines $i] |]
+    set old [string trim [lindex $cells [expr {$k+1}]]]
+    if {$pos >= 0} { set parts [lmap x [split $old /] { string trim $x }]; lset parts $pos $v; set new [join $parts " / "] } else { set new $v }
+    lset cells [expr {$k+1}] " $new "
+    lset lines $i [join $cells |]
+    return [join $lines \n]
+}
+proc xl::report_judge {name want argl rep cell fig} {
+    variable ncase; variable nbad
+    incr ncase
+    set rc [catch {exec tclsh $::XDIR/reports.tcl {*}$argl 2>@1} out opts]
+    set code [expr {$rc ? [lindex [dict get $opts -errorcode] end] : 0}]
+    set why {}
+    if {![regexp {reports: 0 decks run} $out]} { set why "the copy needed new simulations" }
+    if {$code == 2} { set why "reports.tcl error: [lindex [split $out \n] end]" }
+    set line [lindex [regexp -inline -line "^FAIL $rep $cell $fig .*$" $out] 0]
+    if {$why eq {}} {
+        if {$want eq "FAIL" && $line eq {}} { set why "no FAIL line for $cell $fig" }
+        if {$want eq "ok" && $code != 0} { set why "failed: [join [regexp -all -inline -line {^FAIL .*$} $out] {; }]" }
+    }
+    if {$why eq {}} { puts "ok   $name: $want[expr {$line ne {} ? " ($line)" : ""}]" } else { incr nbad; puts "BAD  $name: wanted $want: $why" }
+    flush stdout
 }
 
 if {[info script] eq $argv0} {

@@ -16,6 +16,7 @@ namespace eval xtol {
         leakage     0.05  0.5    pW  "settled static current; 5 % separates the mean from the max state where the spread is larger (else printed as harmless); 0.5 pW floor for device-less cells"
         power       0.10  0.0001 pJ  "energies are differences of supply integrals; 10 % catches x2 and swapped edges that differ by more; 0.1 fJ floor for near-zero arcs"
         level       0.00  0.02   VDD "a tie output within 2 % of its rail"
+        current     0.05  0.01   uA  "a tie output's DC current into the opposite rail (reports/cells.md drive; no other kind is a current): one operating point, two benches agree to well under 1 %; 5 % catches x2 and a wrong holding voltage or device; 10 nA floor"
     }
 }
 proc xtol::get {kind} {

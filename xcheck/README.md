@@ -13,7 +13,7 @@ crossings, slews and integrals are computed in Tcl. char/ uses ngspice
     make xcheck LIB=... XCHECK_POINTS=gate XCHECK_CELLS="sehold_tgff_x1"
     make xcheck-limits LIB=views/lib/sehold_tt_1p20V_27C.lib     # the cases just past the limits
     make xcheck-all                                              # all views/lib corners -> reports/xcheck.md
-    make xcheck-reports                                          # reports/cells.md, reports/flops.md re-measured
+    make xcheck-reports                                          # reports/cells.md, reports/flops.md re-measured (reports.tcl)
 
 One line per entry: `ok|FAIL cell pin entry point liberty=.. sim=.. ratio=..`
 (ratio = liberty / sim). `note:` lines say where a swap (rise/fall,
@@ -74,6 +74,7 @@ One table: `tolerances.tcl`. An entry passes when
 | leakage | 5 % | 0.5 pW | settled static current. 5 % separates the mean from the max state where the spread is larger (the suite says where it is not); the floor serves device-less cells |
 | power | 10 % | 0.1 fJ | energies are differences of supply integrals; 10 % still catches x2 and swapped edges that differ by more |
 | level | - | 2 % VDD | a tie output within 2 % of its rail |
+| current | 5 % | 10 nA | a tie output's current into the opposite rail (reports/cells.md drive): one operating point; catches x2 and a wrong holding voltage |
 
 The cases just past each limit are run in the gate (`limits.tcl`). For one
 entry of every entry type (per cell kind, and per pin of a flop), copies of
