@@ -206,6 +206,54 @@ proc xc::fill {ctx cg} {
 
 source $XDIR/flop.tcl
 
+# More than one cell and job: each cell is checked by its own xcheck
+# process (one ngspice job each), JOBS at a time; their outputs are printed
+# in cell order and their rows, FAIL and deck counts summed.
+proc xc::cells_parallel {opt cells t0} {
+    set dir $xsp::WORK/cells
+    file delete -force $dir; file mkdir $dir
+    xsp::run {}
+    set queue $cells; set running {}
+    set base [list -lib [dict get $opt -lib] -points [dict get $opt -points] -jobs 1 -work $xsp::WORK]
+    if {[dict get $opt -netlists] ne {}} { lappend base -netlists [dict get $opt -netlists] }
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $xsp::JOBS && [llength $queue]} {
+            set c [lindex $queue 0]; set queue [lrange $queue 1 end]
+            exec sh -c "tclsh [list $::XDIR/xcheck.tcl] [join [lmap a [concat $base -cells $c -rows $dir/$c.rows] {string cat ' $a '}]] > $dir/$c.log 2>&1; echo \$? > $dir/$c.rc" &
+            lappend running $c
+        }
+        after 100
+        foreach c $running {
+            if {[file exists $dir/$c.rc]} {
+                set running [lsearch -all -inline -not -exact $running $c]
+                puts "xcheck: $c checked ([expr {[clock seconds] - $t0}] s)"; flush stdout
+            }
+        }
+    }
+    variable rows; variable nfail
+    set nrun 0; set ncached 0; set err 0
+    foreach c $cells {
+        set f [open $dir/$c.log]; set log [read $f]; close $f
+        set f [open $dir/$c.rc]; set rc [string trim [read $f]]; close $f
+        foreach line [split [string trim $log] \n] {
+            if {[regexp {^xcheck: (\d+) decks run, (\d+) from the cache} $line -> a b]} { incr nrun $a; incr ncached $b; continue }
+            if {[regexp {^xcheck: .*(cells, points|entries \(|done \()} $line]} continue
+            puts $line
+        }
+        if {$rc ni {0 1}} { incr err; continue }
+        set f [open $dir/$c.rows]; foreach r [split [string trim [read $f]] \n] { lappend rows $r; if {[lindex $r 0] eq "FAIL"} { incr nfail } }; close $f
+    }
+    if {$err} { xsp::fail "$err cell check(s) stopped with an error (logs in $dir)" }
+    if {[dict get $opt -rows] ne {}} {
+        set f [open [dict get $opt -rows].tmp w]; foreach r $rows { puts $f $r }; close $f
+        file rename -force [dict get $opt -rows].tmp [dict get $opt -rows]
+    }
+    set n [llength $rows]
+    puts "xcheck: $nrun decks run, $ncached from the cache"
+    puts "xcheck: [expr {$n - $nfail}] ok, $nfail FAIL of $n entries ([expr {[clock seconds] - $t0}] s)"
+    return [expr {$nfail ? 1 : 0}]
+}
+
 # ---- main
 proc xc::main {argv} {
     variable nfail; variable rows
@@ -234,6 +282,9 @@ proc xc::main {argv} {
     }
     puts "xcheck: [file tail $libf] ([dict get $cond model], [dict get $cond vdd] V, [dict get $cond temp] C), [llength $cells] cells, points [dict get $opt -points], $xsp::JOBS jobs"; flush stdout
     set t0 [clock seconds]
+    if {$xsp::JOBS > 1 && [llength $cells] > 1} {
+        return [cells_parallel $opt $cells $t0]
+    }
     foreach cell $cells {
         set cg [xlib::cell $lib $cell]
         lassign [xsp::netlist $cell $netdir/$cell.pex.spice] net ports
