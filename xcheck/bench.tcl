@@ -10,9 +10,16 @@ namespace eval xb {
     variable EARLY 3.0
     # time after the edge that Q is followed (ns); window starts P/4 before it
     variable AFTER 6.0
-    # largest time step (the step control refines every edge; 50 ps and
-    # 10 ps agree within 0.5 % on every entry of sehold_tgff_x1, tt 27 C)
+    # largest time step of decks that only time edges (the step control
+    # refines every edge; 50 ps and 10 ps agree within 0.5 % on every timing
+    # entry of sehold_tgff_x1, tt 27 C)
     variable MAXSTEP 50p
+    # ... and of decks whose supply or pin charge is integrated: with gear,
+    # the trapezoid integral of the dumped currents holds the simulator's
+    # charge only for small steps (sehold_sync3_acff ff -40 C, CLK fall
+    # energy with D held: -1.334 fJ at 50 ps, -1.244 at 10 ps, -1.230 at
+    # 5 ps, -1.2277 at 3 ps, -1.2277 at 2 ps)
+    variable EMAXSTEP 2p
 }
 
 # Instance and sources shared by all benches of one cell: ctx holds cell,
@@ -82,7 +89,7 @@ proc xb::comb {ctx in out sl cl} {
     set t1 [expr {1.0 + $full}]; set t2 [expr {$t1 + $H}]; set tend [expr {$t2 + $H}]
     set body "Vin nin 0 [ramp $ctx 0 [list [list $t1 $sl] [list $t2 $sl]]]\n"
     append body [inst $ctx [dict create $in nin $out nout]] "Cl nout 0 ${cl}p\n"
-    set d [deck $ctx "$in->$out sl $sl cl $cl" $body $tend 10p {v(nin) v(nout) i(vdd) i(vss) i(vin)}]
+    set d [deck $ctx "$in->$out sl $sl cl $cl" $body $tend $xb::EMAXSTEP {v(nin) v(nout) i(vdd) i(vss) i(vin)}]
     set w [xsp::wave [dict get [xsp::run [list [list comb $d]]] comb] {v(nin) v(nout) i(vdd) i(vss) i(vin)}]
     set vdd [dict get $ctx cond vdd]
     set r [dict create]
@@ -148,26 +155,18 @@ proc xb::clock {last cs {hi_w {}} {lo_w {}}} {
 }
 proc xb::tedge {k} { variable P; variable T0; expr {$T0 + $k*$P} }
 
-# One flop run: clock edges, D edges (from level d0), Q load.  Returns the
-# waveform.
-proc xb::ffrun {ctx title clk d0 dedges load tend} {
-    set C [dict get $ctx clk]; set D [dict get $ctx d]; set Q [dict get $ctx q]
-    set body "Vc nc 0 [ramp $ctx 0 $clk]\nVd nd 0 [ramp $ctx $d0 $dedges]\n"
-    append body [inst $ctx [dict create $C nc $D nd $Q nq]] "Cl nq 0 ${load}p\n"
-    set vecs {v(nc) v(nd) v(nq) i(vdd) i(vss) i(vc) i(vd)}
-    set d [deck $ctx $title $body $tend $xb::MAXSTEP $vecs]
-    return [xsp::wave [dict get [xsp::run [list [list $title $d]]] $title] $vecs]
-}
-# many runs at once (decks in parallel): items {title clk d0 dedges load tend}
+# many runs at once (decks in parallel): items {title clk d0 dedges load
+# tend ?maxstep?} (default MAXSTEP: timing only)
 proc xb::ffruns {ctx items} {
     set C [dict get $ctx clk]; set D [dict get $ctx d]; set Q [dict get $ctx q]
     set vecs {v(nc) v(nd) v(nq) i(vdd) i(vss) i(vc) i(vd)}
     set decks {}
     foreach it $items {
-        lassign $it title clk d0 dedges load tend
+        lassign $it title clk d0 dedges load tend ms
+        if {$ms eq {}} { set ms $xb::MAXSTEP }
         set body "Vc nc 0 [ramp $ctx 0 $clk]\nVd nd 0 [ramp $ctx $d0 $dedges]\n"
         append body [inst $ctx [dict create $C nc $D nd $Q nq]] "Cl nq 0 ${load}p\n"
-        lappend decks [list $title [deck $ctx $title $body $tend $xb::MAXSTEP $vecs]]
+        lappend decks [list $title [deck $ctx $title $body $tend $ms $vecs]]
     }
     set files [xsp::run $decks]
     set out [dict create]
@@ -303,5 +302,5 @@ proc xb::ff_held_item {ctx title v cs} {
     set k [expr {$N + 1}]
     set clk [clock [expr {$k + 1}] $cs]
     set tend [expr {[tedge [expr {$k + 1}]] - 0.1}]
-    return [list $title $clk $v {} 0.0 $tend]
+    return [list $title $clk $v {} 0.0 $tend $xb::EMAXSTEP]
 }

@@ -58,7 +58,8 @@ proc xc::flop {ctx cg mode} {
         lassign [tval $lib $qt cell_rise $i $j] - v1 x1 v2 x2
         set cs [expr {$v1 eq "input_net_transition" ? $x1 : $x2}]
         set cl [expr {$v1 eq "input_net_transition" ? $x2 : $x1}]
-        foreach new {1 0} { lappend items [xb::ff_item $ctx clkq_${pname}_$new $new clkq {} $cs $DSLEW $cl] }
+        # Q edge energy is measured on these: the fine step
+        foreach new {1 0} { lappend items [concat [xb::ff_item $ctx clkq_${pname}_$new $new clkq {} $cs $DSLEW $cl] $xb::EMAXSTEP] }
         lappend pts [list $pname $i $j $cs $cl]
     }
     set f [xb::ffruns $ctx $items]
@@ -116,7 +117,7 @@ proc xc::flop {ctx cg mode} {
     set kd [expr {$N + 1}]
     set td [xb::tedge $kd]
     set dsl [lindex $pidx $mid]
-    lappend items [list dcap [xb::clock [expr {$kd + 1}] $dsl] 0 [list [list [expr {$td - $xb::P/2 + 1.0}] $dsl] [list [expr {$td - 1.0}] $dsl]] 0.0 [expr {$td - 0.1}]]
+    lappend items [list dcap [xb::clock [expr {$kd + 1}] $dsl] 0 [list [list [expr {$td - $xb::P/2 + 1.0}] $dsl] [list [expr {$td - 1.0}] $dsl]] 0.0 [expr {$td - 0.1}] $xb::EMAXSTEP]
     set f [xb::ffruns $ctx $items]
     set k [expr {$N + 1}]; set tk [xb::tedge $k]; set P $xb::P
     foreach ii [lsort -unique -integer [concat $pis $mid]] {
@@ -171,14 +172,7 @@ proc xc::flop {ctx cg mode} {
     lassign [tval $lib $tsu rise_constraint 1 1] - v1 x1 v2 x2
     set ds [expr {$v1 eq "constrained_pin_transition" ? $x1 : $x2}]
     set cs [expr {$v1 eq "constrained_pin_transition" ? $x2 : $x1}]
-    # references: CLK->Q with data early, at the constraint load
-    set items {}
-    foreach new {1 0} { lappend items [xb::ff_item $ctx ref_$new $new clkq {} $cs $ds $cload] }
-    set f [xb::ffruns $ctx $items]
-    foreach new {1 0} {
-        lassign [xb::ff_judge $ctx [xb::load_wave [dict get $f ref_$new]] $new] ok ref($new)
-        if {!$ok} { xsp::fail "$cell: reference capture of D=$new failed" }
-    }
+    array set ref [refs $ctx $cs $ds $cload]
     set searches [list \
         [list setup_rise 1 setup $cs $ds $ref(1)] [list setup_fall 0 setup $cs $ds $ref(0)] \
         [list hold_rise 0 hold $cs $ds $ref(0)]   [list hold_fall 1 hold $cs $ds $ref(1)]]
@@ -201,13 +195,7 @@ proc xc::flop {ctx cg mode} {
     if {$tmp ne {}} {
         lassign [xlib::table $tmp rise_constraint] mi
         set mcs [lindex $mi 1]
-        set items {}
-        foreach new {1 0} { lappend items [xb::ff_item $ctx mref_$new $new clkq {} $mcs $DSLEW $cload] }
-        set f [xb::ffruns $ctx $items]
-        foreach new {1 0} {
-            lassign [xb::ff_judge $ctx [xb::load_wave [dict get $f mref_$new]] $new] ok mref($new)
-            if {!$ok} { xsp::fail "$cell: reference capture for the pulse widths failed" }
-        }
+        array set mref [refs $ctx $mcs $DSLEW $cload]
         set searches [list [list mpwh_1 1 mpwh $mcs $DSLEW $mref(1)] [list mpwh_0 0 mpwh $mcs $DSLEW $mref(0)] \
                            [list mpwl_1 1 mpwl $mcs $DSLEW $mref(1)] [list mpwl_0 0 mpwl $mcs $DSLEW $mref(0)]]
         set res [xb::ff_search $ctx $searches {*}$MPW_RANGE $STEPS $cload]
@@ -220,6 +208,21 @@ proc xc::flop {ctx cg mode} {
 
     # ---- leakage per state {CLK D Q}
     leakage $ctx $cg [list xc::ff_leak $ctx]
+}
+
+# Reference CLK->Q (ns) with data early, per new value {1 t1 0 t0}: the
+# push-out criterion's base at CLK slew cs, D slew ds, load
+proc xc::refs {ctx cs ds load} {
+    set items {}
+    foreach new {1 0} { lappend items [xb::ff_item $ctx ref_$new $new clkq {} $cs $ds $load] }
+    set f [xb::ffruns $ctx $items]
+    set out {}
+    foreach new {1 0} {
+        lassign [xb::ff_judge $ctx [xb::load_wave [dict get $f ref_$new]] $new] ok t
+        if {!$ok} { xsp::fail "[dict get $ctx cell]: reference capture of D=$new (CLK slew $cs, D slew $ds) failed" }
+        lappend out $new $t
+    }
+    return $out
 }
 
 # Leakage (pW) of a flop state {CLK c D v Q q}: flush Q to q, leave CLK at

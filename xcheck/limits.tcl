@@ -282,11 +282,4 @@ proc xl::report_judge {name want argl rep cell fig} {
     flush stdout
 }
 
-if {[info script] eq $argv0} {
-    if {[catch {xl::main $argv} rc opts]} {
-        puts stderr "limits: ERROR: $rc"
-        if {[dict get $opts -errorcode] ne "XCHECK"} { puts stderr [dict get $opts -errorinfo] }
-        exit 2
-    }
-    exit $rc
-}
+if {[info script] eq $argv0} { xsp::entry limits xl::main $argv }

@@ -690,20 +690,10 @@ proc xr::main {argv} {
     if {$nok + $nfail == 0} { xsp::fail "no sehold figure selected (-cells '$only')" }
     progress "[expr {[clock seconds] - $t0}] s"
     variable ROWS
-    if {[dict get $opt -rows] ne {}} {
-        set f [open [dict get $opt -rows].tmp w]; foreach r $ROWS { puts $f $r }; close $f
-        file rename -force [dict get $opt -rows].tmp [dict get $opt -rows]
-    }
+    xsp::write_rows [dict get $opt -rows] $ROWS
     puts "reports: $xsp::NRUN decks run, $xsp::NCACHED from the cache"
     puts "reports: $nok ok, $nfail FAIL"
     return [expr {$nfail ? 1 : 0}]
 }
 
-if {[info script] eq $argv0} {
-    if {[catch {xr::main $argv} rc opts]} {
-        puts stderr "reports: ERROR: $rc"
-        if {[dict get $opts -errorcode] ni {XCHECK}} { puts stderr [dict get $opts -errorinfo] }
-        exit 2
-    }
-    exit $rc
-}
+if {[info script] eq $argv0} { xsp::entry reports xr::main $argv }

@@ -227,3 +227,20 @@ proc xsp::integ {w n t0 t1} {
     return $s
 }
 proc xsp::mean {w n t0 t1} { expr {[integ $w $n $t0 $t1] / ($t1 - $t0)} }
+
+# Write result rows (one Tcl list a line) whole or not at all
+proc xsp::write_rows {file rows} {
+    if {$file eq {}} return
+    set f [open $file.tmp w]; foreach r $rows { puts $f $r }; close $f
+    file rename -force $file.tmp $file
+}
+# Entry point of a suite tool: main's result is the exit code; an error
+# exits 2 (with the Tcl trace unless it is one of the suite's own)
+proc xsp::entry {tool main argv} {
+    if {[catch {$main $argv} rc opts]} {
+        puts stderr "$tool: ERROR: $rc"
+        if {[dict get $opts -errorcode] ne "XCHECK"} { puts stderr [dict get $opts -errorinfo] }
+        exit 2
+    }
+    exit $rc
+}

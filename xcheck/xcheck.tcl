@@ -244,10 +244,12 @@ proc xc::cells_parallel {opt cells t0} {
         set f [open $dir/$c.rows]; foreach r [split [string trim [read $f]] \n] { lappend rows $r; if {[lindex $r 0] eq "FAIL"} { incr nfail } }; close $f
     }
     if {$err} { xsp::fail "$err cell check(s) stopped with an error (logs in $dir)" }
-    if {[dict get $opt -rows] ne {}} {
-        set f [open [dict get $opt -rows].tmp w]; foreach r $rows { puts $f $r }; close $f
-        file rename -force [dict get $opt -rows].tmp [dict get $opt -rows]
-    }
+    return [finish $opt $nrun $ncached $t0]
+}
+# The closing lines (and the rows file); returns the exit code
+proc xc::finish {opt nrun ncached t0} {
+    variable rows; variable nfail
+    xsp::write_rows [dict get $opt -rows] $rows
     set n [llength $rows]
     puts "xcheck: $nrun decks run, $ncached from the cache"
     puts "xcheck: [expr {$n - $nfail}] ok, $nfail FAIL of $n entries ([expr {[clock seconds] - $t0}] s)"
@@ -308,21 +310,7 @@ proc xc::main {argv} {
         }
         puts "xcheck: $cell done ([expr {[clock seconds] - $t0}] s)"; flush stdout
     }
-    if {[dict get $opt -rows] ne {}} {
-        set f [open [dict get $opt -rows].tmp w]; foreach r $rows { puts $f $r }; close $f
-        file rename -force [dict get $opt -rows].tmp [dict get $opt -rows]
-    }
-    set n [llength $rows]
-    puts "xcheck: $xsp::NRUN decks run, $xsp::NCACHED from the cache"
-    puts "xcheck: [expr {$n - $nfail}] ok, $nfail FAIL of $n entries ([expr {[clock seconds] - $t0}] s)"
-    return [expr {$nfail ? 1 : 0}]
+    return [finish $opt $xsp::NRUN $xsp::NCACHED $t0]
 }
 
-if {[info script] eq $argv0} {
-    if {[catch {xc::main $argv} rc opts]} {
-        puts stderr "xcheck: ERROR: $rc"
-        if {[dict get $opts -errorcode] ni {XCHECK}} { puts stderr [dict get $opts -errorinfo] }
-        exit 2
-    }
-    exit $rc
-}
+if {[info script] eq $argv0} { xsp::entry xcheck xc::main $argv }
