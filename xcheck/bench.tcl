@@ -17,9 +17,11 @@ namespace eval xb {
     # ... and of decks whose supply or pin charge is integrated: with gear,
     # the trapezoid integral of the dumped currents holds the simulator's
     # charge only for small steps (sehold_sync3_acff ff -40 C, CLK fall
-    # energy with D held: -1.334 fJ at 50 ps, -1.244 at 10 ps, -1.230 at
-    # 5 ps, -1.2277 at 3 ps, -1.2277 at 2 ps)
-    variable EMAXSTEP 2p
+    # energy with D held, D = 0 / 1: -1.334 / -0.717 fJ at 50 ps, -1.244 /
+    # -0.620 at 10 ps, -1.230 / -0.611 at 5 ps, -1.228 / -0.604 at 2 ps:
+    # the mean is 0.5 % off at 5 ps).  2 ps stopped ngspice ("timestep too
+    # small") at a 1 ns ramp corner of sehold_sync2_acff; 3 and 5 ps did not.
+    variable EMAXSTEP 5p
 }
 
 # Instance and sources shared by all benches of one cell: ctx holds cell,

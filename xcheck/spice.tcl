@@ -138,7 +138,9 @@ proc xsp::run {decks} {
                 if {![file exists $key.rc]} continue
                 dict unset running $key
                 set f [open $key.log]; set log [read $f]; close $f
-                if {![string match "*xcheck_end*" $log] || ![file exists $key.dat]} {
+                # ngspice echoes the sentinel after an aborted transient too
+                if {![string match "*xcheck_end*" $log] || ![file exists $key.dat]
+                    || [regexp {simulation\(s\) aborted|Timestep too small} $log]} {
                     set tail [join [lrange [split [string trim $log] \n] end-6 end] \n]
                     fail "ngspice did not finish $name ($cache/$key.sp):\n$tail"
                 }

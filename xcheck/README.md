@@ -89,6 +89,22 @@ a separate xcheck process, and its simulations must all come from the cache of
 the original run. A copy that needed a new simulation is an error, because its
 verdict must rest on the same measurement.
 
+## Numerics
+
+ngspice with the kit's PSP models, `reltol=1e-5`, gear integration, one
+thread a run. Decks that only time edges (the searches, the latency run)
+use a 50 ps maximum step: 10 ps gives the same timing within 0.5 %. Decks
+whose supply or pin charge is integrated (combinational arcs, CLK->Q with
+the Q edge energy, the clock with D held, the D pin) use 5 ps. With gear,
+the trapezoid integral of the dumped currents matches the simulator's own
+charge only when the steps are small. At 50 ps the clock energy of
+sehold_sync3_acff at ff -40 C (about 1 fJ) came out 0.1 fJ high, and the
+suite failed the Liberty for its own error. At 10, 5 and 2 ps it converges:
+the 5 ps value is 0.5 % from the 2 ps one, and the 2 ps one is 0.1 % from
+the Liberty. 2 ps itself stopped ngspice ("timestep too small") at a 1 ns
+ramp corner. The runner treats an aborted transient as an error, never as a
+result: ngspice still runs the rest of the control block after an abort.
+
 ## Cache
 
 `xsp::run` keys a deck by its text (crc32 and length, then compared in full).
