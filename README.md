@@ -160,7 +160,10 @@ an OpenROAD flow of your own.
 | gate, last CI run (2 cores, `.ci/run`: build + gate) | `.ci/run` | 1359 s in all (that run failed 4 checks, fixed since; it had no metastability re-measure yet) |
 | Liberty, 7 corners x 17 cells | `make -j8 lib` | 6117 s wall, shared with the metastability sweep on the same 8 cores; each synchroniser takes 15-35 min per corner |
 | metastability sweep, 86 cases | `make metastability` | 6939 s wall on 8 cores (shared with `make lib`); the ACFF synchronisers' 24 cases were re-run after their landing change (7-15 min each; one at the tight tolerances, 862 s) |
-| flop report, 8 cells | `make report-flops FF_JOBS=4` | 460 s |
+| flop report, 8 cells | `make report-flops FF_JOBS=4` | 460 s (216 s with FF_JOBS=3 after the hold naming fix, kit flops included) |
+| hold tables only, 7 corners x 6 clocked cells | `make -j6 lib-hold` | 1156 s wall (6 jobs) |
+| independent re-simulation of all 7 corners, two points per table | `make xcheck-all XCHECK_JOBS=8` | 230-315 s per corner uncached (8 cores); 1350 s for the run in reports/xcheck.md (two corners partly cached) |
+| the gate's xcheck lines alone (3 corners, limit cases, reports), 2 cores | `GATE_ONLY=xcheck GATE_JOBS=2 taskset -c 0,1 bash tests/gate.sh` | 1806 s wall (40.7 min CPU): tt 27 C + limits 1181 s, ss 125 C 892 s, ff -40 C 914 s, reports + limits 448 s |
 
 An unchanged cell keeps its GDS/LEF/netlist time stamps when rebuilt, so
 `make lib`, `make metastability` and `make report-flops` redo only the cells

@@ -112,3 +112,14 @@ ngspice is deterministic, so the same deck text gives the same waveforms.
 The cache lives under the work folder (default `build/xcheck/<lib>/cache`).
 A deck never depends on a Liberty *value*, only on the cell, the corner and
 the table indices, so damaged copies reuse the original's simulations.
+
+## Cost (measured)
+
+- Gate lines alone on 2 cores (`GATE_ONLY=xcheck GATE_JOBS=2 taskset -c 0,1
+  bash tests/gate.sh`, empty caches): 1806 s wall, 40.7 min CPU.
+  xcheck_tt_27C_with_limits 1181 s (147 limit cases), xcheck_ss_1p08V_125C
+  892 s, xcheck_ff_1p32V_m40C 914 s, xcheck_reports_with_limits 448 s (72
+  limit cases), two lines at a time.
+- One corner at two points per table (`make xcheck`), 8 cores, empty cache:
+  230-315 s. The long pole is sehold_sync3_tgff, whose decks run one after
+  another inside its own process.
