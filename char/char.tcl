@@ -162,6 +162,7 @@ proc char::comb_leakage {desc corner work} {
 # at edge 2N-1 (tcap).  Modes:
 #   setup x : D goes old->new x ns before edge N and stays
 #   hold  x : D goes new P/2 before edge N and back to old x ns after it
+#             (the Liberty files it under that edge back: cons_group)
 #   mpwh  x : as setup P/2, the high pulse of edge 2N-1 is x ns wide
 #   mpwl  x : as setup P/2, the low phase before edge 2N-1 is x ns wide
 #   clkq  x : as setup x, but the clock stays high after edge 2N-1 and the
