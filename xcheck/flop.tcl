@@ -113,11 +113,16 @@ proc xc::flop {ctx cg mode} {
     foreach ii [lsort -unique -integer [concat $pis $mid]] {
         foreach v {0 1} { lappend items [xb::ff_held_item $ctx held_${ii}_$v $v [lindex $pidx $ii]] }
     }
-    # D toggles while CLK is low after the capture edge: rises, then falls
-    set kd [expr {$N + 1}]
-    set td [xb::tedge $kd]
+    # D toggles while CLK is low, from either level (D = Q = v held before):
+    # away DT1 ns after the clock's last fall, back 20 ns later; each edge
+    # gets a 10 ns window with its leakage from the window's last 2 ns (an
+    # ACFF draws ~80 uA for most of a ns after a D edge: a 1.8 ns window
+    # with a 0.5 ns reference was not settled and gave -6 fJ for 40 fJ)
     set dsl [lindex $pidx $mid]
-    lappend items [list dcap [xb::clock [expr {$kd + 1}] $dsl] 0 [list [list [expr {$td - $xb::P/2 + 1.0}] $dsl] [list [expr {$td - 1.0}] $dsl]] 0.0 [expr {$td - 0.1}] $xb::EMAXSTEP]
+    set td1 [expr {[xb::tedge $N] + $xb::P/2 + 6.0}]
+    foreach v {0 1} {
+        lappend items [list dpin_$v [xb::clock $N $dsl [expr {$xb::P/2}]] $v [list [list $td1 $dsl] [list [expr {$td1 + 20}] $dsl]] 0.0 [expr {$td1 + 30}] $xb::EMAXSTEP]
+    }
     set f [xb::ffruns $ctx $items]
     set k [expr {$N + 1}]; set tk [xb::tedge $k]; set P $xb::P
     foreach ii [lsort -unique -integer [concat $pis $mid]] {
@@ -150,13 +155,32 @@ proc xc::flop {ctx cg mode} {
             row $cell $clk capacitance "sl=$cs" [xlib::attr $cgp capacitance] [expr {($qr+$qf)/2}] capacitance [list pinattr $clk capacitance]
         }
     }
-    set w [xb::load_wave [dict get $f dcap]]
-    set a [expr {($td - $P/2 + 0.2)*1e-9}]; set m [expr {($td - $P/4)*1e-9}]; set b [expr {($td - 0.2)*1e-9}]
-    set dr [expr {abs([xsp::integ $w i(vd) $a $m])/$vdd*1e12}]
-    set df [expr {abs([xsp::integ $w i(vd) $m $b])/$vdd*1e12}]
+    # D pin: charge and energy of its rising and falling edge, mean of the
+    # two starting levels (the Liberty states one number for both)
+    foreach k {dr df er ef} { set $k 0.0 }
+    foreach v {0 1} {
+        set w [xb::load_wave [dict get $f dpin_$v]]
+        # v = 0: the first window holds the rise; v = 1: the fall
+        lassign [list [expr {$td1 - 1}] [expr {$td1 + 9}] [expr {$td1 + 19}] [expr {$td1 + 29}]] a1 b1 a2 b2
+        set q1 [expr {abs([xsp::integ $w i(vd) [expr {$a1*1e-9}] [expr {$b1*1e-9}]])/$vdd*1e12/2}]
+        set q2 [expr {abs([xsp::integ $w i(vd) [expr {$a2*1e-9}] [expr {$b2*1e-9}]])/$vdd*1e12/2}]
+        set e1 [expr {[xb::energy $ctx $w $a1 $b1 2.0 0]/2}]
+        set e2 [expr {[xb::energy $ctx $w $a2 $b2 2.0 0]/2}]
+        if {$v == 0} { lassign [list $q1 $q2 $e1 $e2] r1 f1 re fe } else { lassign [list $q2 $q1 $e2 $e1] r1 f1 re fe }
+        set dr [expr {$dr + $r1}]; set df [expr {$df + $f1}]; set er [expr {$er + $re}]; set ef [expr {$ef + $fe}]
+    }
     row $cell $d rise_capacitance "sl=$dsl CLK low" [xlib::attr $dg rise_capacitance] $dr capacitance [list pinattr $d rise_capacitance]
     row $cell $d fall_capacitance "sl=$dsl CLK low" [xlib::attr $dg fall_capacitance] $df capacitance [list pinattr $d fall_capacitance]
     row $cell $d capacitance "sl=$dsl CLK low" [xlib::attr $dg capacitance] [expr {($dr+$df)/2}] capacitance [list pinattr $d capacitance]
+    # the D pin's own internal_power (no related pin, no condition)
+    foreach ip [xlib::groups $dg internal_power] {
+        if {[xlib::attr $ip when ""] ne "" || [xlib::attr $ip related_pin ""] ne ""} continue
+        foreach dir {rise fall} e [list $er $ef] {
+            set ii [lsearch -exact -real [lindex [xlib::table $ip ${dir}_power] 0] $dsl]
+            if {$ii < 0} { xsp::fail "$cell: $d power table has no index $dsl" }
+            row $cell $d ${dir}_power "sl=$dsl CLK low" [lindex [tval $lib $ip ${dir}_power $ii 0] 0] $e power [list table $d [list internal_power {} {}] ${dir}_power $ii 0]
+        }
+    }
 
     # ---- setup, hold (keyed by the D edge: before the clock for setup,
     # after it for hold), min pulse width (max over both Q directions)

@@ -32,3 +32,9 @@ proc xtol::band {kind sim} {
 proc xtol::ok {kind lib sim} {
     expr {abs($lib - $sim) <= [band $kind $sim]}
 }
+
+# tclsh xcheck/tolerances.tcl: print the table
+if {[info script] eq $argv0} {
+    puts "| kind | rel | abs | unit | reason |\n|---|---|---|---|---|"
+    foreach {k rel abs unit why} $xtol::TABLE { puts "| $k | $rel | $abs | $unit | $why |" }
+}

@@ -50,6 +50,7 @@ slew. Every bench is one instance with its own VDD and VSS sources.
 | min_pulse_width rise/fall_constraint | the same criterion on the width of the high pulse of the Q edge (rise) or the low phase before it (fall), 0.02..4.02 ns; the larger of the Q-rise and Q-fall limits |
 | capacitance, rise/fall_capacitance | charge from the pin's source over one edge / VDD (comb: at the table's middle point; CLK: D held, middle passive slew; D: CLK low) |
 | internal_power (comb) | mean of the VDD and VSS energies of the window, less leakage (the window's last 0.5 ns) and less the load's C VDD^2/2 |
+| internal_power of the D pin | D away and back while CLK is low, from both levels (mean), 10 ns windows with their leakage from the last 2 ns |
 | internal_power (clocked) | the energy of the edge that moves Q against the sum of every group that applies to that event (Q's arc + the CLK groups whose `when` holds before the edge); CLK rise/fall with D held at Q against the CLK groups whose `when` holds |
 | leakage_power | each `when` state (flops: flushed to Q, CLK and D set, then 20 ms with 0.5 ms steps); the smallest and the largest state are judged, and the header's aggregate over all states |
 | tie cells | output level with the output open, and the static supply power |
@@ -61,20 +62,13 @@ point (index 1, 1) in both modes.
 
 ## Tolerances
 
-One table: `tolerances.tcl`. An entry passes when
-|liberty - sim| <= max(abs, rel x |sim|).
-
-| kind | rel | abs | why |
-|---|---|---|---|
-| delay | 5 % | 3 ps | the two benches agree to ~1 %; 5 % is 20 times below a factor of 2; 3 ps covers the step noise of 10 ps delays |
-| transition | 5 % | 3 ps | as delay |
-| constraint | 5 % | 8 ps | char's search stops at 2 ps, this one at 1 ps, and the push-out reference adds ~2 ps of noise. 8 ps is 10 times below the 60-90 ps that separate this library's hold rise from fall, or setup from hold |
-| mpw | 5 % | 8 ps | as constraint |
-| capacitance | 5 % | 0.1 fF | charge over one edge; catches x2 and the Miller spread of different slews |
-| leakage | 5 % | 0.5 pW | settled static current. 5 % separates the mean from the max state where the spread is larger (the suite says where it is not); the floor serves device-less cells |
-| power | 10 % | 0.1 fJ | energies are differences of supply integrals; 10 % still catches x2 and swapped edges that differ by more |
-| level | - | 2 % VDD | a tie output within 2 % of its rail |
-| current | 5 % | 10 nA | a tie output's current into the opposite rail (reports/cells.md drive): one operating point; catches x2 and a wrong holding voltage |
+One table, `tolerances.tcl`, states every limit once: kind, relative and
+absolute part, unit, and the reason for it. An entry passes when
+|liberty - sim| <= max(abs, rel x |sim|). Each limit must catch a factor of 2,
+a swapped rise/fall pair (where the pair differs by more than the limit; the
+suite prints where it does not), a flipped sense, setup filed as hold, and
+min or max filed as the mean. Each must also sit above the disagreement of
+two honest benches. `tclsh xcheck/tolerances.tcl` prints the table.
 
 The cases just past each limit are run in the gate (`limits.tcl`). For one
 entry of every entry type (per cell kind, and per pin of a flop), copies of
