@@ -147,7 +147,10 @@ proc func::main {argv} {
     if {![dict exists $CORNERS $corner]} { sim::fail "unknown corner '$corner' (tt or ss)" }
     lassign [dict get $CORNERS $corner] vdd temp
     if {$netfile ne ""} { sim::override $cell $netfile }
-    set tag [expr {$netfile eq "" ? "" : ".[file rootname [file tail $netfile]]"}]
+    # one run folder per netlist: the mutation tests check copies that share
+    # the file name (<dir>/CELL.pex.spice) in parallel gate lines, so the tag
+    # holds the whole path (m3 and m7 deleted each other's decks mid-run)
+    set tag [expr {$netfile eq "" ? "" : ".[file rootname [file tail $netfile]].[format %08x [zlib crc32 [file normalize $netfile]]]"}]
     set rundir $sim::build/ff/func/$cell.$corner$tag
     file delete -force $rundir
     set seq [dseq]
