@@ -22,6 +22,7 @@ cells: $(CELLS:%=$(B)/stamp/%.stamp) $(CELLS:%=$(B)/gds/%.gds)
 # (tcl/template.tcl), so what depends on the GDS/LEF (Liberty, benches) is
 # redone only for cells whose layout changed; the stamp records the run.
 $(B)/stamp/%.stamp: $(SRC)
+	@tclsh tcl/kit.tcl require build
 	@mkdir -p $(B)/log $(B)/stamp
 	@echo "[build] $*"
 	@t0=$$(date +%s); SEHOLD_CELL=$* SEHOLD_BUILD=$(abspath $(B)) $(MAGIC) tcl/build.tcl > $(B)/log/$*.build.log 2>&1 \

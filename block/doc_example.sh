@@ -4,16 +4,14 @@
 # its DEF and a check that the router left no violation. Keeps the doc honest.
 set -uo pipefail
 cd "$(dirname "$0")/.."
-: "${PDK_ROOT:?PDK_ROOT not set}"
+# the kit files the documented flow uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+tclsh tcl/kit.tcl require doc_example || exit 2
 OUT=build/block/doc_example
 rm -rf "$OUT"; mkdir -p "$OUT"
 awk '/^```tcl$/{f=1;next} /^```$/{f=0} f' docs/using-sehold.md > "$OUT/flow.tcl"
 [ -s "$OUT/flow.tcl" ] || { echo "doc_example: no \`\`\`tcl block in docs/using-sehold.md"; exit 1; }
 LIB=views/lib/sehold_tt_1p20V_27C.lib
-if [ ! -r "$LIB" ]; then
-    echo "doc_example: WARNING: $LIB missing, using the uncharacterised stand-in Liberty"
-    LIB=$OUT/standin.lib; tclsh block/standin_lib.tcl views/lef/sehold.lef "$LIB" || exit 1
-fi
+[ -r "$LIB" ] || { echo "doc_example: FAIL: the committed Liberty $LIB is not readable"; exit 1; }
 export SEHOLD=$PWD LIB DESIGN=tiny DESIGN_V=tests/cases/block/tiny.v DESIGN_SDC=tests/cases/block/tiny.sdc OUT
 echo "exit 0" >> "$OUT/flow.tcl"
 openroad -no_init -no_splash -exit "$OUT/flow.tcl" > "$OUT/flow.log" 2>&1 \

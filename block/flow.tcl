@@ -26,6 +26,8 @@ set out     [need SEHOLD_OUT]
 set lib     [need SEHOLD_LIB]
 set util    [expr {[info exists ::env(SEHOLD_UTIL)] ? $::env(SEHOLD_UTIL) : 45}]
 set threads [expr {[info exists ::env(SEHOLD_THREADS)] ? $::env(SEHOLD_THREADS) : 2}]
+# the kit files come from block/run_flow.sh (which checks them with tcl/kit.tcl); a missing one is a tool error
+foreach v {SEHOLD_KIT_TECH_LEF SEHOLD_RCX} { if {![file readable [need $v]]} { puts stderr "flow.tcl: kit file missing: $::env($v)"; exit 2 } }
 foreach f [list [need SEHOLD_KIT_TECH_LEF] {*}[need SEHOLD_LEF] $lib [need SEHOLD_VERILOG] \
                [need SEHOLD_SDC] [need SEHOLD_RCX] {*}[need SEHOLD_CDL]] {
     if {![file readable $f]} { bail "input file '$f' is not readable" }
@@ -41,13 +43,11 @@ read_verilog $::env(SEHOLD_VERILOG)
 link_design $top
 read_sdc $::env(SEHOLD_SDC)
 # Every logic cell in the design needs a Liberty cell, or STA would treat it
-# as a black box and its paths would vanish. SEHOLD_NOLIB_OK names cells the
-# gate knows have no Liberty yet (reported as missing); nothing else may.
-set nolib_ok [expr {[info exists ::env(SEHOLD_NOLIB_OK)] ? $::env(SEHOLD_NOLIB_OK) : ""}]
+# as a black box and its paths would vanish. No exception.
 set nolib {}
 foreach inst [[ord::get_db_block] getInsts] {
     set m [[$inst getMaster] getName]
-    if {[get_lib_cells -quiet */$m] eq "" && $m ni $nolib_ok && $m ni $nolib} { lappend nolib $m }
+    if {[get_lib_cells -quiet */$m] eq "" && $m ni $nolib} { lappend nolib $m }
 }
 if {[llength $nolib]} { bail "cells without a Liberty cell in $lib: [join $nolib {, }]" }
 source [file join [file dirname [info script]] rc.tcl]
@@ -85,7 +85,7 @@ if {[catch {check_placement -verbose} msg]} { bail "check_placement after placem
 stage "clock tree"
 set n_regs [llength [all_registers]]
 if {$n_regs == 0} {
-    puts "flow.tcl: WARNING: design has no registers, no clock tree built"
+    bail "design has no registers: no clock tree to build and no clocked path to time"
 } else {
     clock_tree_synthesis -buf_list {sehold_buf_x2 sehold_buf_x8} -root_buf sehold_buf_x8 \
         -sink_clustering_enable

@@ -7,6 +7,8 @@
 # Usage: bash block/gate.sh   (from the repository root, after `make`)
 set -uo pipefail
 cd "$(dirname "$0")/.."
+# the kit files the block flow uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+tclsh tcl/kit.tcl require block || exit 2
 : "${PDK_ROOT:?PDK_ROOT not set}"
 KPY=${KPY:-/opt/eda/bin/python}
 TOP=cdc_bank
@@ -33,43 +35,34 @@ step() {   # step NAME command... : run, time, stop on failure
     STEP_T[$name]=$(( $(date +%s) - t ))
 }
 
-# ---- inputs: which flops and which Liberty exist
+# ---- inputs: every flop, its netlist and the committed Liberty must exist.
+# Nothing stands in for a missing piece (no buffer for a flop, no
+# uncharacterised Liberty, no untimed black box): a gap stops the gate.
+inputs() {
+    local f m bad=0
+    for f in $FLOPS; do
+        grep -qx "$f" <<< "$macros" || { echo "flop $f is not a MACRO of views/lef/sehold.lef"; bad=1; }
+        [ -r build/cdl/$f.cdl ] || { echo "flop $f has no netlist build/cdl/$f.cdl (run make)"; bad=1; }
+    done
+    [ -r "$LIB" ] || { echo "the committed Liberty $LIB is not readable"; return 1; }
+    # every timed library cell in the Liberty (fill and tap carry no timing
+    # arcs and are not judged here; sta.tcl still needs a Liberty cell for
+    # every instance of its netlist)
+    for m in $macros; do
+        case $m in *_fill_*|*_tap) continue;; esac
+        grep -q "cell *( *\"\?$m\"\? *)" "$LIB" || { echo "no Liberty cell for $m in $LIB"; bad=1; }
+    done
+    [ $bad = 0 ] || return 1
+    echo "flops: $FLOPS; Liberty: $LIB has every library cell but fill/tap"
+}
 macros=$(awk '$1=="MACRO"{print $2}' views/lef/sehold.lef)
-missing=""
-for f in $FLOPS; do
-    if ! grep -qx "$f" <<< "$macros" || [ ! -r build/cdl/$f.cdl ]; then missing="$missing $f"; fi
-done
-missing=${missing# }
-if [ -z "$missing" ]; then
-    VERILOG=tests/cases/block/$TOP.v
-    # the committed design must be what its generator writes
-    step design_matches_generator bash -c "tclsh tests/cases/block/gen_cdc_bank.tcl $NCH $OUT/gen.v && diff -u $VERILOG $OUT/gen.v"
-else
-    echo "[block] WARNING: flops not in the library yet: $missing (sehold_buf_x2 stands in for them)"
-    VERILOG=$OUT/${TOP}_standin.v
-    export SEHOLD_STA_PARTIAL=1   # stand-in buffers leave endpoints without a clocked check
-    step design_standin tclsh tests/cases/block/gen_cdc_bank.tcl $NCH "$VERILOG" "${missing// /,}"
-fi
-if [ -r "$LIB_REAL" ]; then
-    LIB=$LIB_REAL; LIB_KIND=real
-else
-    echo "[block] WARNING: $LIB_REAL does not exist: using an UNCHARACTERISED stand-in Liberty"
-    LIB=$OUT/standin.lib; LIB_KIND=standin
-    step standin_lib tclsh block/standin_lib.tcl views/lef/sehold.lef "$LIB"
-fi
-# library cells the Liberty does not have yet (black boxes for timing: reported)
-nolib=""
-for m in $macros; do
-    case $m in *_fill_*|*_tap) continue;; esac
-    grep -q "cell *( *\"\?$m\"\? *)" "$LIB" || nolib="$nolib $m"
-done
-nolib=${nolib# }
-[ -z "$nolib" ] || echo "[block] WARNING: no Liberty cell for: $nolib (their paths are not timed)"
-export SEHOLD_NOLIB_OK=$nolib
+LIB=$LIB_REAL
+VERILOG=tests/cases/block/$TOP.v
+step inputs inputs
+# the committed design must be what its generator writes
+step design_matches_generator bash -c "tclsh tests/cases/block/gen_cdc_bank.tcl $NCH $OUT/gen.v && diff -u $VERILOG $OUT/gen.v"
 echo "design $VERILOG" > "$OUT/inputs.txt"
-echo "liberty $LIB $LIB_KIND" >> "$OUT/inputs.txt"
-echo "missing_flops ${missing:-none}" >> "$OUT/inputs.txt"
-echo "no_liberty ${nolib:-none}" >> "$OUT/inputs.txt"
+echo "liberty $LIB" >> "$OUT/inputs.txt"
 
 # ---- place and route
 step flow block/run_flow.sh $TOP "$VERILOG" tests/cases/block/$TOP.sdc "$LIB" "$OUT/pnr"
@@ -117,21 +110,66 @@ sta_run() {
     SEHOLD_SPEF=$OUT/pnr/$TOP.spef SEHOLD_STA_RPT=$OUT/sta.rpt sta -no_init -exit block/sta.tcl
 }
 step sta sta_run
-# proof that the STA check fails: a clock too fast (setup) and a hold margin too large
-sta_damage() {
-    if grep -q '^registers 0$' "$OUT/sta.rpt"; then echo "no registers: nothing to damage"; return 0; fi
-    sed 's/-period [0-9.]*/-period 0.5/' tests/cases/block/$TOP.sdc > "$OUT/setup_damaged.sdc"
-    { cat tests/cases/block/$TOP.sdc; echo "set_clock_uncertainty -hold 2.0 [get_clocks clk]"; } > "$OUT/hold_damaged.sdc"
-    for k in setup hold; do
-        if SEHOLD_LIB=$LIB SEHOLD_TOP=$TOP SEHOLD_NETLIST=$OUT/pnr/$TOP.v SEHOLD_SDC=$OUT/${k}_damaged.sdc \
-           SEHOLD_SPEF=$OUT/pnr/$TOP.spef SEHOLD_STA_RPT=$OUT/sta_$k.rpt sta -no_init -exit block/sta.tcl > "$OUT/sta_$k.log" 2>&1; then
-            echo "STA PASSED with the $k-damaged SDC: it cannot fail"; return 1
-        fi
-        grep -q "FAIL: $k violated" "$OUT/sta_$k.log" || { echo "STA failed on the $k-damaged SDC but not for $k:"; tail -3 "$OUT/sta_$k.log"; return 1; }
-        echo "STA failed on the $k-damaged SDC, as it must: $(grep FAIL "$OUT/sta_$k.log")"
-    done
+# Limit cases of the STA check, built at test time from the undamaged run's
+# own slacks (sta.rpt, unrounded): each must fail just past the limit (worst
+# slack -5 ps) and pass just inside it (+5 ps), and the slack the damaged run
+# reports must be within 1 ps of the intended one, or the construction is off
+# and the step fails.
+#   setup: the clock period moves the setup slack of every path 1:1 (posedge
+#          flops only, single-cycle; the output delay is taken from the same
+#          clock edge), so period = P0 - WNS0 + target.
+#   hold:  set_clock_uncertainty -hold U replaces the SDC's uncertainty U0 in
+#          every hold check, so U = U0 + WHS0 - target.
+rptval() { awk -v k="$2" '$1==k{print $2; f=1} END{exit !f}' "$1" || { echo "no '$2' in $1"; return 1; }; }
+sta_limit() {   # sta_limit setup|hold TARGET_PS
+    local kind=$1 tps=$2 base=tests/cases/block/$TOP.sdc tag=${1}_${2}ps
+    local sdc=$OUT/sta_$tag.sdc rpt=$OUT/sta_$tag.rpt log=$OUT/sta_$tag.log
+    local t p0 ws0 wh0 u0 knob v st
+    t=$(awk -v x="$tps" 'BEGIN{printf "%.6f", x/1000}')
+    p0=$(rptval "$OUT/sta.rpt" clock_period_full_ns) || return 1
+    ws0=$(rptval "$OUT/sta.rpt" setup_wns_full_ns) || return 1
+    wh0=$(rptval "$OUT/sta.rpt" hold_wns_full_ns) || return 1
+    if [ $kind = setup ]; then
+        [ "$(grep -c -- '-period [0-9.]*' $base)" = 1 ] || { echo "$base: not exactly one '-period' to change"; return 1; }
+        knob=$(awk -v p=$p0 -v w=$ws0 -v t=$t 'BEGIN{printf "%.6f", p - w + t}')
+        sed "s/-period [0-9.]*/-period $knob/" $base > "$sdc"
+        knob="period $knob ns (undamaged $p0 ns, worst setup slack $ws0 ns)"
+    else
+        # the SDC's one uncertainty, for setup and hold alike
+        [ "$(grep -c '^ *set_clock_uncertainty' $base)" = 1 ] || { echo "$base: not exactly one set_clock_uncertainty"; return 1; }
+        u0=$(awk '$1=="set_clock_uncertainty"{ if ($2 !~ /^[0-9.]+$/) exit 1; print $2 }' $base) \
+            || { echo "$base: set_clock_uncertainty has options (-setup/-hold): the construction assumes one plain value"; return 1; }
+        knob=$(awk -v u=$u0 -v w=$wh0 -v t=$t 'BEGIN{printf "%.6f", u + w - t}')
+        { cat $base; echo "set_clock_uncertainty -hold $knob [get_clocks clk]"; } > "$sdc"
+        knob="hold uncertainty $knob ns (undamaged $u0 ns, worst hold slack $wh0 ns)"
+    fi
+    rm -f "$rpt"
+    SEHOLD_LIB=$LIB SEHOLD_TOP=$TOP SEHOLD_NETLIST=$OUT/pnr/$TOP.v SEHOLD_SDC=$sdc \
+        SEHOLD_SPEF=$OUT/pnr/$TOP.spef SEHOLD_STA_RPT=$rpt sta -no_init -exit block/sta.tcl > "$log" 2>&1
+    st=$?
+    v=$(rptval "$rpt" ${kind}_wns_full_ns) || { tail -5 "$log"; return 1; }
+    local line="$kind ${tps} ps: $knob -> worst $kind slack $v ns (setup $(rptval "$rpt" setup_wns_full_ns), hold $(rptval "$rpt" hold_wns_full_ns))"
+    echo "$line"
+    if ! awk -v v=$v -v t=$t 'BEGIN{d = v - t; if (d < 0) d = -d; exit !(d <= 0.001)}'; then
+        echo "FAIL: the reported $kind slack $v ns is not within 1 ps of the intended $t ns: the construction is off"; return 1
+    fi
+    if [ $tps -lt 0 ]; then
+        [ $st != 0 ] || { echo "FAIL: STA PASSED with worst $kind slack $v ns: it cannot fail"; return 1; }
+        grep -q "sta.tcl: FAIL: $kind violated" "$log" || { echo "FAIL: STA failed, but not for '$kind violated':"; grep FAIL "$log"; return 1; }
+        echo "STA failed, as it must: $(grep 'sta.tcl: FAIL' "$log")"
+        echo "$line: fails (as it must)" >> "$OUT/sta_limits.txt"
+    else
+        [ $st = 0 ] && grep -q '^sta.tcl: PASS' "$log" || { echo "FAIL: STA did not pass just inside the $kind limit:"; grep FAIL "$log"; return 1; }
+        echo "STA passed, as it must"
+        echo "$line: passes (as it must)" >> "$OUT/sta_limits.txt"
+    fi
 }
-step sta_catches_violations sta_damage
+rm -f "$OUT/sta_limits.txt"
+step sta_setup_just_past sta_limit setup -5
+step sta_setup_just_inside sta_limit setup 5
+step sta_hold_just_past sta_limit hold -5
+step sta_hold_just_inside sta_limit hold 5
+sed 's/^/    /' "$OUT/sta_limits.txt"
 
 # ---- report
 T=$(( $(date +%s) - T0 ))

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Run the OpenROAD block flow. Usage: block/run_flow.sh TOP VERILOG SDC LIB OUTDIR
 set -euo pipefail
+# the kit files the flow uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+tclsh "$(dirname "$0")/../tcl/kit.tcl" require block_flow || exit 2
 [ $# -eq 5 ] || { echo "usage: run_flow.sh TOP VERILOG SDC LIB OUTDIR" >&2; exit 1; }
-: "${PDK_ROOT:?PDK_ROOT not set}"
 export SEHOLD_TOP=$1 SEHOLD_VERILOG=$2 SEHOLD_SDC=$3 SEHOLD_LIB=$4 SEHOLD_OUT=$5
 export SEHOLD_KIT_TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 export SEHOLD_LEF="views/lef/sehold_tech.lef views/lef/sehold.lef"

@@ -104,6 +104,11 @@ def lvs_mutate(src, dst):
 
 
 def main(a):
+    if a and a[0] in ("drc", "lvs"):
+        # the kit deck must be there (table: tcl/kit.tcl); exit 2 names what is missing
+        kit = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tcl", "kit.tcl")
+        if subprocess.call(["tclsh", kit, "require", "drc" if a[0] == "drc" else "lvs_klayout"]) != 0:
+            sys.exit(2)
     if len(a) >= 4 and a[0] == "drc":
         drc(*a[1:])
     elif len(a) == 5 and a[0] == "lvs":

@@ -9,6 +9,10 @@
 *     I3: S -> SB, I4: SB -> S; output inverter Q = !SB
 .SUBCKT sehold_acff_x1 D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
+* Keepers, one line "*.KEEPER stage=S NODE DEVICES" each: the devices holding storage node NODE of stage S
+*   (their terminals on NODE are the keeper's output; bench/ff/plant_keeper.tcl)
+*.KEEPER stage=1 M MN_AC2 MP_AC2
+*.KEEPER stage=1 S MN_I4 MP_I4
 MN_I0  DB  D   VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP_I0  DB  D   VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
 MN_I0B DBB DB  VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

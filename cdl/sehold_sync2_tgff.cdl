@@ -8,6 +8,12 @@
 * first-stage widths).
 .SUBCKT sehold_sync2_tgff D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
+* Keepers, one line "*.KEEPER stage=S NODE DEVICES" each: the devices holding storage node NODE of stage S
+*   (their terminals on NODE are the keeper's output; bench/ff/plant_keeper.tcl)
+*.KEEPER stage=1 M1 MN_K1B_1 MP_K1B_1
+*.KEEPER stage=1 S1 MN_K2B_1 MP_K2B_1
+*.KEEPER stage=2 M2 MN_K1B_2 MP_K1B_2
+*.KEEPER stage=2 S2 MN_K2B_2 MP_K2B_2
 * stage 1 (first: meets the asynchronous D)
 MN_C1_1 CB1 CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP_C1_1 CB1 CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1

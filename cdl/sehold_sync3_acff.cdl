@@ -8,6 +8,14 @@
 * the PMOS chains that hold I1/I2, AC1/AC2 and the passes P1/P2 0.80.
 .SUBCKT sehold_sync3_acff D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
+* Keepers, one line "*.KEEPER stage=S NODE DEVICES" each: the devices holding storage node NODE of stage S
+*   (their terminals on NODE are the keeper's output; bench/ff/plant_keeper.tcl)
+*.KEEPER stage=1 M1 MN_AC2_1 MP_AC2_1
+*.KEEPER stage=1 S1 MN_I4_1 MP_I4_1
+*.KEEPER stage=2 M2 MN_AC2_2 MP_AC2_2
+*.KEEPER stage=2 S2 MN_I4_2 MP_I4_2
+*.KEEPER stage=3 M3 MN_AC2_3 MP_AC2_3
+*.KEEPER stage=3 S3 MN_I4_3 MP_I4_3
 * stage 1 (first: meets the asynchronous D)
 MN_I0_1 DB1 D VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP_I0_1 DB1 D VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1

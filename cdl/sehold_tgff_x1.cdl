@@ -12,6 +12,10 @@
 *   output inverter  SB -> Q  (Q = S = D captured)
 .SUBCKT sehold_tgff_x1 D CLK Q VDD VSS
 *.PININFO D:I CLK:I Q:O VDD:B VSS:B
+* Keepers, one line "*.KEEPER stage=S NODE DEVICES" each: the devices holding storage node NODE of stage S
+*   (their terminals on NODE are the keeper's output; bench/ff/plant_keeper.tcl)
+*.KEEPER stage=1 M MN_K1B MP_K1B
+*.KEEPER stage=1 S MN_K2B MP_K2B
 MN_C1  CB  CLK VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1
 MP_C1  CB  CLK VDD VDD sg13_lv_pmos m=1 w=0.55u l=0.13u ng=1
 MN_C2  CP  CB  VSS VSS sg13_lv_nmos m=1 w=0.42u l=0.13u ng=1

@@ -851,6 +851,9 @@ proc char::main {argv} {
 }
 
 if {[info script] eq $argv0} {
+    # the kit files the characteriser uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+    source [file join $here .. tcl kit.tcl]
+    kit::require char
     if {[catch {char::main $argv} msg]} {
         puts stderr "ERROR: $msg"
         if {$::errorCode ne "SEHOLD"} { puts stderr $::errorInfo }

@@ -2,6 +2,9 @@
 # characteriser's calibration (into build/, never committed).
 #   SEHOLD_KIT_CELLS="sg13g2_inv_1 sg13g2_dfrbp_1" SEHOLD_KIT_OUT=build/char/kit \
 #   magic -dnull -noconsole -rcfile <kit magicrc> char/kit_extract.tcl
+# the kit files this extraction uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join [file dirname [file normalize [info script]]] .. tcl kit.tcl]
+kit::require kit_extract
 set out [file normalize $env(SEHOLD_KIT_OUT)]
 set tmp $out/tmp.[pid]
 file mkdir $tmp

@@ -311,4 +311,7 @@ proc rep::main {outfile} {
     file rename -force $outfile.tmp $outfile
 }
 
+# the kit Liberty files the report reads must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join [file dirname [file normalize [info script]]] .. tcl kit.tcl]
+kit::require lib_report
 if {[catch {rep::main [lindex $argv 0]} msg]} { puts stderr "ERROR: $msg\n$::errorInfo"; exit 1 }

@@ -174,5 +174,8 @@ proc resim::main {argv} {
     return [expr {[llength $bad] > 0}]
 }
 
+# the kit files the re-simulation uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join $here .. tcl kit.tcl]
+kit::require resim
 if {[catch {resim::main $argv} rc]} { puts stderr "ERROR: $rc"; exit 2 }
 exit $rc

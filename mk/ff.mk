@@ -8,6 +8,7 @@ KIT_EXT := $(KIT_REF_FLOPS:%=$(B)/kitff/%.pex.spice)
 kit-extract: $(KIT_EXT)
 
 $(B)/kitff/%.pex.spice: bench/ff/kit_extract.tcl
+	@tclsh tcl/kit.tcl require kit_extract
 	@mkdir -p $(B)/kitff
 	@echo "[kit-extract] $*"
 	@KIT_CELL=$* KIT_OUT=$(abspath $@) $(MAGIC) bench/ff/kit_extract.tcl > $(B)/kitff/$*.log 2>&1 \

@@ -41,6 +41,7 @@ views/lib/sehold_%.lib: $(foreach x,$(LIB_CELLS),$(CF)/%/$(x).frag) char/assembl
 
 # ---- calibration on kit cells (extracted from the kit GDS at run time)
 $(B)/char/kit/%.pex.spice: char/kit_extract.tcl
+	@tclsh tcl/kit.tcl require kit_extract
 	@mkdir -p $(B)/char/kit
 	@SEHOLD_KIT_CELLS=$* SEHOLD_KIT_OUT=$(B)/char/kit $(MAGIC) char/kit_extract.tcl > $(B)/char/kit/$*.log 2>&1 \
 	  || { tail -n 20 $(B)/char/kit/$*.log >&2; exit 1; }

@@ -15,6 +15,7 @@ report-cells:
 
 # Kit reference cells, C-extracted by Magic from the kit GDS (never committed)
 $(B)/kit/extract.stamp: bench/cells/kit_extract.tcl $(RPT_PAIRS)
+	@tclsh tcl/kit.tcl require kit_extract
 	@mkdir -p $(B)/kit
 	KIT_GDS=$(KIT_STD)/gds/sg13g2_stdcell.gds KIT_CDL=$(KIT_STD)/cdl/sg13g2_stdcell.cdl \
 	  KIT_CELLS="$(RPT_KIT)" OUTDIR=$(abspath $(B)/kit/spice) \

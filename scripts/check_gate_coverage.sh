@@ -12,11 +12,16 @@ for c in $(tclsh tcl/list_cells.tcl); do
         for k in tt ss; do
             grep -q "^ff_func_${k}_$c|" tests/gate.d/ff.list || { echo "missing gate line ff_func_${k}_$c in tests/gate.d/ff.list"; bad=1; }
         done
+        # every stage-1 keeper the CDL declares (*.KEEPER stage=1) is cut in a gate line
+        nk=$(tclsh bench/ff/plant_keeper.tcl --list "$c" 1) || { echo "$c: no keeper declared in cdl/$c.cdl"; bad=1; }
+        for n in $nk; do
+            grep -q "^ff_keeper_cut_${c}_$n|" tests/gate.d/ff.list || { echo "missing gate line ff_keeper_cut_${c}_$n in tests/gate.d/ff.list"; bad=1; }
+        done
     else
         for k in tt ss; do
             grep -q "^sim_${k}_$c|" tests/gate.d/sim.list || { echo "missing gate line sim_${k}_$c in tests/gate.d/sim.list"; bad=1; }
         done
     fi
 done
-[ $bad = 0 ] && echo "PASS: every cell has KLayout LVS, netgen LVS and tt/ss simulation (or flop functional) gate lines"
+[ $bad = 0 ] && echo "PASS: every cell has KLayout LVS, netgen LVS and tt/ss simulation (or flop functional and stage-1 keeper-cut) gate lines"
 exit $bad

@@ -8,7 +8,14 @@ violated rule with its count and the first location."""
 import sys, os, subprocess, glob, shutil
 import xml.etree.ElementTree as ET
 
+def kit_require(tool):
+    """Exit 2, naming each missing file, unless the kit files TOOL uses exist (table: tcl/kit.tcl)."""
+    kit = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'tcl', 'kit.tcl')
+    if subprocess.call(['tclsh', kit, 'require', tool]) != 0:
+        sys.exit(2)
+
 def main():
+    kit_require('drc')
     args = sys.argv[1:]
     expect = None
     if '--expect' in args:
@@ -16,7 +23,7 @@ def main():
     gds, top, run_dir = args
     if not os.path.isfile(gds):
         sys.exit(f'drc_check: no such layout {gds}')
-    kit = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py')
+    kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py')
     shutil.rmtree(run_dir, ignore_errors=True)
     os.makedirs(run_dir)
     cmd = [sys.executable, kit, f'--path={gds}', f'--topcell={top}', f'--run_dir={run_dir}', '--no_density']

@@ -20,10 +20,18 @@ Exit: 0 pass, 1 check failed, 2 bad input / tool error.
 """
 import argparse, os, re, shutil, subprocess, sys, time
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-RUN_LVS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
+
+
+def kit_require(tool):
+    """Exit 2, naming each missing file, unless the kit files TOOL uses exist (table: tcl/kit.tcl)."""
+    if subprocess.call(["tclsh", os.path.join(REPO, "tcl", "kit.tcl"), "require", tool]) != 0:
+        sys.exit(2)
+
+
+def run_lvs_py():
+    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
 
 
 def die(msg, code=2):
@@ -102,7 +110,7 @@ def run(layout, netlist, top, run_dir, keep=False):
         shutil.rmtree(run_dir)
     os.makedirs(run_dir)
     log = os.path.join(run_dir, "run_lvs.out")
-    cmd = [sys.executable, RUN_LVS, "--layout=" + os.path.abspath(layout),
+    cmd = [sys.executable, run_lvs_py(), "--layout=" + os.path.abspath(layout),
            "--netlist=" + os.path.abspath(netlist), "--topcell=" + top,
            "--run_dir=" + os.path.abspath(run_dir)]
     print("+ " + " ".join(cmd))
@@ -137,6 +145,7 @@ def run(layout, netlist, top, run_dir, keep=False):
 
 
 def main():
+    kit_require("lvs_klayout")
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--layout")
@@ -155,8 +164,6 @@ def main():
     run_dir = a.run_dir or os.path.join(REPO, "build/lvs/klayout/%s" % top)
     if not os.path.isfile(layout):
         die("layout not found: %s" % layout)
-    if not os.path.isfile(RUN_LVS):
-        die("kit run_lvs.py not found: %s (PDK_ROOT=%s)" % (RUN_LVS, PDK_ROOT))
     ports, devs = cdl_subckt(netlist, top)
     print("cell %s: schematic ports %s, %d devices" % (top, " ".join(ports), len(devs)))
     if not devs:

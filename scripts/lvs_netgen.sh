@@ -15,7 +15,8 @@
 #        lvs_netgen.sh [--expect-mismatch] [--gds X.gds] --spice X.spice --cdl X.cdl --top TOP [--out DIR]
 # Exit: 0 pass, 1 check failed, 2 bad input / tool error.
 set -u
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+# the kit files this flow uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+tclsh "$(dirname "$0")/../tcl/kit.tcl" require lvs_netgen || exit 2
 KIT=$PDK_ROOT/ihp-sg13g2
 SETUP=$KIT/libs.tech/netgen/ihp-sg13g2_setup.tcl
 MAGICRC=$KIT/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,7 +47,6 @@ out=${out:-$REPO/build/lvs/netgen/$top}
 gds=${gds:-$REPO/build/gds/$top.gds}
 [ -f "$spice" ] || die "extracted spice not found: $spice"
 [ -f "$cdl" ] || die "CDL not found: $cdl"
-[ -f "$SETUP" ] || die "netgen setup not found: $SETUP"
 spice=$(readlink -f "$spice"); cdl=$(readlink -f "$cdl"); gds=$(readlink -f "$gds" 2>/dev/null || echo "$gds")
 rm -rf "$out"; mkdir -p "$out"; out=$(readlink -f "$out")
 

@@ -22,6 +22,14 @@ def die(msg):
     sys.exit(2)
 
 
+def kit_require(tool):
+    """Exit 2, naming each missing file, unless the kit files TOOL uses exist (table: tcl/kit.tcl)."""
+    import subprocess
+    kit = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tcl", "kit.tcl")
+    if subprocess.call(["tclsh", kit, "require", tool]) != 0:
+        sys.exit(2)
+
+
 def main(argv):
     args, width, scale, only = [], None, 120.0, DEFAULT_LAYERS
     i = 0
@@ -56,8 +64,8 @@ def main(argv):
         die(f"GDS file '{gds}' not found")
     if width is not None and not 100 <= width <= 8000:
         die(f"--width {width} out of range 100..8000")
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    kit_require("render")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     keep = set()
     for t in only.split(","):
         try:

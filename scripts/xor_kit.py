@@ -27,6 +27,14 @@ def die(msg):
     sys.exit(2)
 
 
+def kit_require(tool):
+    """Exit 2, naming each missing file, unless the kit files TOOL uses exist (table: tcl/kit.tcl)."""
+    import subprocess
+    kit = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tcl", "kit.tcl")
+    if subprocess.call(["tclsh", kit, "require", tool]) != 0:
+        sys.exit(2)
+
+
 def load(path):
     if not os.path.isfile(path):
         die(f"GDS file '{path}' not found")
@@ -76,14 +84,16 @@ def equal(ra, sa, rb, sb):
 
 
 def main(argv):
-    ref = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    ref = None  # default: the kit stdcell GDS
     args = list(argv)
     if len(args) >= 2 and args[0] == "--ref":
         ref = args[1]
         args = args[2:]
     if not args or args[0].startswith("-"):
         die("usage: xor_kit.py [--ref REF.gds] GDS [cell...]")
+    if ref is None:
+        kit_require("xor_kit")
+        ref = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
     t0 = time.time()
     ly = load(args[0])
     kit = load(ref)

@@ -166,6 +166,9 @@ def run_ngspice(deck, rundir):
 
 
 def main():
+    # the kit files this gate uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+    if subprocess.call(["tclsh", os.path.join(REPO, "tcl", "kit.tcl"), "require", "sim"]) != 0:
+        sys.exit(2)
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cell")
     ap.add_argument("corner")

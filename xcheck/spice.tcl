@@ -15,12 +15,12 @@ namespace eval xsp {
 proc xsp::fail {msg} { return -code error -errorcode XCHECK "xcheck: $msg" }
 
 # The kit files the suite uses; a missing kit stops here with their path.
+# The list is the project's one table of kit files per tool (tcl/kit.tcl).
 proc xsp::kit_check {} {
-    variable PDK_ROOT
-    if {$PDK_ROOT eq ""} { fail "PDK_ROOT is not set (the IHP SG13G2 kit: \$PDK_ROOT/ihp-sg13g2)" }
-    foreach f {libs.tech/ngspice/.spiceinit libs.tech/ngspice/models/cornerMOSlv.lib} {
-        if {![file exists $PDK_ROOT/ihp-sg13g2/$f]} { fail "kit file missing: $PDK_ROOT/ihp-sg13g2/$f" }
-    }
+    variable ROOT
+    uplevel #0 [list source [file join $ROOT tcl kit.tcl]]
+    set p [::kit::problems xcheck]
+    if {[llength $p]} { fail [join $p "\nxcheck: "] }
     if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
 }
 

@@ -29,7 +29,10 @@ proc die {msg} { puts stderr "bench: $msg"; exit 1 }
 if {[llength $argv] != 3} { die "usage: tclsh bench/cells/bench.tcl CELL NETLIST OUTDIR" }
 lassign $argv cell netlist outdir
 set here [file dirname [file normalize [info script]]]
-set pdkroot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+# the kit files this bench uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join $here .. .. tcl kit.tcl]
+kit::require cells_bench
+set pdkroot $env(PDK_ROOT)
 set VDD 1.2
 
 # --- look the cell up in pairs.txt

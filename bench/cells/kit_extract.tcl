@@ -4,6 +4,9 @@
 # KIT_CDL gives each cell's pin order: the extracted top-level netlist is
 # wrapped in ".subckt <cell> <pins>" (its nets carry the pin label names).
 # Writes OUTDIR/<cell>.pex.spice (via temp names). Never commit the outputs.
+# the kit files this extraction uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join [file dirname [file normalize [info script]]] .. .. tcl kit.tcl]
+kit::require kit_extract
 set gdsf $env(KIT_GDS)
 set pinorder [dict create]
 set f [open $env(KIT_CDL)]

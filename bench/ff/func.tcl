@@ -11,10 +11,18 @@
 # each rising edge (3 ns setup, 2 ns hold). D sequence: a directed part
 # (runs, isolated 1 and 0, toggling every cycle) then RANDOM_N bits from a
 # fixed-seed LCG. Retention: in cycles PAUSED both clock phases are
-# stretched by PAUSE (2 us): the high phase (master holding) after the edge,
-# before D moves, and the low phase (slave holding) before the next edge; Q
-# held in those cycles covers 0 and 1 for every latency 1..3 (checked), so a
-# latch that only holds dynamically (a missing keeper) loses its state.
+# stretched by PAUSE (200 us): the high phase (master holding) after the edge
+# and the low phase (slave holding) before the next edge. During each pause D
+# is held at the complement of what the closed latch of the first stage
+# stores: in the high phase D moves to !D(k) 2 ns after the edge and to its
+# next value at the end of the pause; in the low phase D moves to the
+# complement of the slave's value 1 ns after the falling edge (the open master
+# follows it) and to D(k) 3 ns before the edge (the normal setup). A node
+# that holds only on its capacitance (a keeper cut) then sees the other level
+# across the off pass gate for the whole pause, and the pause is long enough
+# at ss 1.08 V 125 C for its leakage to flip it (the planted keeper cuts of
+# bench/ff/plant_keeper.tcl must fail). Q held in those cycles covers 0 and 1
+# for every latency 1..3 (checked).
 # Fixture: CLK pin from sehold_inv_x2 and D pin from sehold_inv_x1
 # (extracted), fed by PWL sources with 50 ps ramps (breakpoints at every
 # edge, so the long pauses can take large time steps); Q loaded by four
@@ -38,7 +46,8 @@ namespace eval func {
     variable RANDOM_N 32
     variable DIRECTED {0 0 1 1 1 0 0 0 1 0 1 0 1 1 0 1 0 0 1 0}
     variable CORNERS {tt {1.2 27} ss {1.08 125}}
-    variable PAUSE 20e-6
+    variable PAUSE 200e-6
+    variable RELTOL {1e-5 1e-6}
     variable PAUSED {4 5 6 7 8 9 10 11}
     variable KITV {verilog/sg13g2_stdcell.v}
 }
@@ -76,6 +85,41 @@ proc func::timeline {n} {
     return [list $edges $dch $falls $samples [expr {$t - $half}]]
 }
 
+# D as a list of {time level} events in time order: the change to D(k+1)
+# after each edge, and in the paused cycles the moves to the complement of
+# the stored value (see the header).
+proc func::dwave {seq} {
+    variable PERIOD; variable DSHIFT; variable PAUSED
+    set n [llength $seq]
+    lassign [timeline $n] edges dch falls
+    set ev {}
+    for {set k 0} {$k < $n} {incr k} {
+        set v [lindex $seq $k]
+        if {$k in $PAUSED} {
+            set e [lindex $edges $k]
+            if {$k > 0} {
+                # low phase before edge k: the slave stores D(k-1)
+                lappend ev [list [expr {[lindex $falls [expr {$k-1}]] + $DSHIFT/2}] [expr {1 - [lindex $seq [expr {$k-1}]]}]]
+                lappend ev [list [expr {$e - ($PERIOD - $DSHIFT)}] $v]
+            }
+            # high phase after edge k: the master stores D(k)
+            lappend ev [list [expr {$e + $DSHIFT}] [expr {1 - $v}]]
+        }
+        if {$k+1 < $n} { lappend ev [list [lindex $dch $k] [lindex $seq [expr {$k+1}]]] }
+    }
+    set ev [lsort -real -index 0 $ev]
+    # the stimulus must keep D steady for the setup and hold windows of 3 ns
+    # and 2 ns around every edge, or the model and the cell may disagree
+    foreach e $edges {
+        foreach x $ev {
+            if {[lindex $x 0] > $e - ($PERIOD - $DSHIFT) + 1e-15 && [lindex $x 0] < $e + $DSHIFT - 1e-15} {
+                sim::fail "D moves at [lindex $x 0] s, inside the setup/hold window of the edge at $e s"
+            }
+        }
+    }
+    return $ev
+}
+
 # Expected Q per cycle from Icarus Verilog.
 proc func::model {cell seq rundir} {
     set root $sim::root
@@ -96,9 +140,9 @@ proc func::model {cell seq rundir} {
     for {set k 0} {$k < $n} {incr k} {
         lappend ev [list [expr {round([lindex $samples $k]*1e12)}] 0 "\$display(\"Q $k %b\", q);"]
         lappend ev [list [expr {round([lindex $edges $k]*1e12)}] 1 "clk = 1;"]
-        if {$k+1 < $n} { lappend ev [list [expr {round([lindex $dch $k]*1e12)}] 2 "d = [lindex $seq [expr {$k+1}]];"] }
         lappend ev [list [expr {round([lindex $falls $k]*1e12)}] 3 "clk = 0;"]
     }
+    foreach e [dwave $seq] { lappend ev [list [expr {round([lindex $e 0]*1e12)}] 2 "d = [lindex $e 1];"] }
     set ev [lsort -integer -index 0 [lsort -integer -index 1 $ev]]
     set body ""; set now 0
     foreach e $ev {
@@ -183,10 +227,9 @@ proc func::main {argv} {
     }
     set lev [lindex $seq 0]
     set dw "0 [expr {(1-$lev)*$vdd}]"
-    for {set k 0} {$k+1 < $n} {incr k} {
-        set nl [lindex $seq [expr {$k+1}]]
+    foreach e [dwave $seq] {
+        lassign $e t nl
         if {$nl == $lev} continue
-        set t [lindex $dch $k]
         append dw " [format %.12e [expr {$t-$r2}]] [expr {(1-$lev)*$vdd}] [format %.12e [expr {$t+$r2}]] [expr {(1-$nl)*$vdd}]"
         set lev $nl
     }
@@ -194,7 +237,7 @@ proc func::main {argv} {
 .lib cornerMOSlv.lib mos_$corner
 [sim::includes [list $cell sehold_inv_x1 sehold_inv_x2]]
 .temp $temp
-.option reltol=1e-4 method=gear
+.option reltol=@RELTOL@ method=gear
 VDD vdd 0 $vdd
 VSS vss 0 0
 VCLK clks 0 PWL($cw)
@@ -209,7 +252,19 @@ VD ds 0 PWL($dw)
         append d ".meas tran qs$k find v(q) at=[format %.12e [lindex $samples $k]]\n"
     }
     append d ".end\n"
-    set r [sim::run $rundir func $d]
+    # A node that drifts through a threshold deep in a long pause can make
+    # ngspice cut its step below the resolution of the absolute time (about
+    # 1e-3 s) and abort ("Timestep too small"); such a run is repeated once at
+    # the next tighter tolerance, which is said in the output. Any other
+    # failure, or a second abort, is an error.
+    variable RELTOL
+    set tol [lindex $RELTOL 0]
+    if {[catch {sim::run $rundir func [string map [list @RELTOL@ $tol] $d]} r]} {
+        if {![string match "*Timestep too small*" $r]} { sim::fail $r }
+        set tol [lindex $RELTOL 1]
+        puts "note: ngspice stopped at reltol [lindex $RELTOL 0] (Timestep too small); repeated at reltol $tol"
+        set r [sim::run $rundir func [string map [list @RELTOL@ $tol] $d]]
+    }
     set sim {}
     for {set k 0} {$k < $n} {incr k} {
         if {![dict exists $r qs$k]} { sim::fail "sample qs$k missing (log $rundir/func.log)" }

@@ -4,6 +4,9 @@
 # The kit GDS carries pin labels but no Magic ports, so ext2spice writes a
 # bare deck; the .subckt wrapper is added by bench/ff/sim.tcl (netlist prep)
 # with the pin order of the kit CDL.
+# the kit files this extraction uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join [file dirname [file normalize [info script]]] .. .. tcl kit.tcl]
+kit::require kit_extract
 set cell $env(KIT_CELL)
 set out  $env(KIT_OUT)
 set gds  $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds

@@ -8,7 +8,9 @@
 #   sim::run DIR NAME DECK       writes DIR/NAME.sp, runs ngspice -b, returns the
 #                          .meas / echo results as a dict; a failed simulation is an error
 #   sim::master_pair CELL  the two nodes of the first (master) latch seen from D
-if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
+# the kit files the benches use must be there (table: tcl/kit.tcl); exit 2 names what is missing
+source [file join [file dirname [file normalize [info script]]] .. .. tcl kit.tcl]
+kit::require bench
 namespace eval sim {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $here .. ..]]

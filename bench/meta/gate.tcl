@@ -4,9 +4,21 @@
 #     Re-measures CELL at CORNER/TEMP (D rise and fall in parallel, same method
 #     as make metastability) and compares with the committed report's row.
 # tclsh bench/meta/gate.tcl planted CELL CORNER TEMP [REPORT]
-#     Checks the comparison itself: the committed row against itself must
-#     agree, and against a copy of the report whose tau is off by PLANT
-#     (written to build/meta/gate/) must be caught.
+#     Checks the comparison itself, just past and just inside every limit:
+#     the committed row against itself must agree; then copies of the report
+#     (build/meta/gate/planted/) each move one number of the row, tau / T0 /
+#     CLK->Q, rise / fall, up / down, by PLANT_OUT x its tolerance (1.1 x: must
+#     be caught, for that quantity and direction only) and by PLANT_IN x
+#     (0.9 x: must pass). The copy's row is parsed back and compared against
+#     the committed row as remeasure compares a measurement with it.
+#     The report prints tau with 2 decimals (ps), T0 with 3 significant digits
+#     and CLK->Q with 1 decimal (ps); the copies are written with 6 decimals /
+#     9 digits, so each planted number sits exactly at its intended distance
+#     from the parsed committed number. (The remeasure compares a full-precision
+#     measurement with those rounded numbers: the rounding moves the effective
+#     limit by at most 0.005 ps of 82 ps = 0.006 % (tau), 0.0022 decade (T0),
+#     0.05 ps (CLK->Q), each less than the 0.1 x tolerance between the 0.9 x and
+#     1.1 x cases.)
 #
 # Tolerances (a re-run of the same deterministic method on another machine
 # can differ in the last digits of ngspice's arithmetic, nothing more):
@@ -23,7 +35,8 @@ namespace eval gate {
     variable TOL_TAU 0.01
     variable TOL_T0_DEC 0.1
     variable TOL_TCQ 1e-12
-    variable PLANT 1.05
+    variable PLANT_OUT 1.1
+    variable PLANT_IN 0.9
 }
 
 # Row of the report for cell/corner/temp -> dict tau_rise tau_fall T0_rise T0_fall tcq_rise tcq_fall
@@ -67,7 +80,6 @@ proc gate::compare {m ref} {
 }
 
 proc gate::main {argv} {
-    variable PLANT
     lassign $argv mode cell corner temp report
     if {$report eq ""} { set report [file join $sim::root reports metastability.md] }
     if {$mode ni {remeasure planted}} { sim::fail "mode '$mode' must be remeasure or planted" }
@@ -107,25 +119,60 @@ proc gate::main {argv} {
     set bad [compare $ref $ref]
     if {[llength $bad]} { puts "FAIL: the comparison rejects identical numbers: [join $bad {; }]"; return 1 }
     set f [open $report]; set t [read $f]; close $f
-    set out {}; set n 0
-    foreach l [split $t \n] {
-        set c [split $l |]
-        if {[llength $c] >= 8 && [string trim [lindex $c 1]] eq $cell && [string trim [lindex $c 3]] eq $temp
-            && [string trim [lindex $c 2]] eq "$corner [sim::corner_vdd $corner] V"} {
-            # the rise tau of the row, times PLANT
-            lassign [split [lindex $c 4] /] a b
-            lset c 4 " [format %.2f [expr {[string trim $a] * $PLANT}]] / [string trim $b] "
-            set l [join $c |]; incr n
+    variable TOL_TAU; variable TOL_T0_DEC; variable TOL_TCQ; variable PLANT_OUT; variable PLANT_IN
+    set pdir [file join $dir planted]
+    file delete -force $pdir; file mkdir $pdir
+    # quantity: report column, name in compare's messages, tolerance, scale and unit to print the step
+    set qs [list tau 4 tau $TOL_TAU 100 % T0 5 T0 $TOL_T0_DEC 1 decade tcq 6 CLK->Q $TOL_TCQ 1e12 ps]
+    set nok 0; set nbad 0
+    foreach {q col label tol scale unit} $qs {
+        foreach d {rise fall} {
+            foreach sign {+1 -1} {
+                foreach {kind k} [list past $PLANT_OUT inside $PLANT_IN] {
+                    set x [dict get $ref ${q}_$d]
+                    set step [expr {$sign * $k * $tol}]
+                    switch $q {
+                        tau { set v [expr {$x * (1 + $step)}]; set txt [format %.6f [expr {$v*1e12}]] }
+                        T0  { set v [expr {$x * pow(10, $step)}]; set txt [format %.9e $v] }
+                        tcq { set v [expr {$x + $step}]; set txt [format %.6f [expr {$v*1e12}]] }
+                    }
+                    # the copy: only this number of the row changes
+                    set out {}; set n 0
+                    foreach l [split $t \n] {
+                        set c [split $l |]
+                        if {[llength $c] >= 8 && [string trim [lindex $c 1]] eq $cell && [string trim [lindex $c 3]] eq $temp
+                            && [string trim [lindex $c 2]] eq "$corner [sim::corner_vdd $corner] V"} {
+                            set ab [lmap y [split [lindex $c $col] /] {string trim $y}]
+                            lset ab [expr {$d eq "rise" ? 0 : 1}] $txt
+                            lset c $col " [join $ab { / }] "
+                            set l [join $c |]; incr n
+                        }
+                        lappend out $l
+                    }
+                    if {$n != 1} { sim::fail "planting: found $n rows for $cell $corner $temp" }
+                    set name ${q}_${d}_[expr {$sign > 0 ? "up" : "down"}]_$kind
+                    set planted [file join $pdir $name.md]
+                    set f [open $planted w]; puts -nonewline $f [join $out \n]; close $f
+                    set what [format "%s %s %s%g x tolerance (%+g %s)" $label $d [expr {$sign > 0 ? "+" : "-"}] $k [expr {$step*$scale}] $unit]
+                    puts "$name: $what, written $txt [expr {$q eq {T0} ? {s} : {ps}}] into [file tail $planted], against the committed row:"
+                    set bad [compare [row $planted $cell $corner $temp] $ref]
+                    if {$kind eq "inside"} {
+                        set ok [expr {[llength $bad] == 0}]
+                        set why [expr {$ok ? "passes" : "NOT passed: [join $bad {; }]"}]
+                    } else {
+                        # caught for this quantity and direction only, with the planted sign
+                        set want "$label ($d) differs by [expr {$sign > 0 ? {+} : {-}}]"
+                        set ok [expr {[llength $bad] == 1 && [string first $want [lindex $bad 0]] == 0}]
+                        set why [expr {$ok ? "caught: [lindex $bad 0]" : "NOT caught as planned: [expr {[llength $bad] ? [join $bad {; }] : {no mismatch}}]"}]
+                    }
+                    puts "  [expr {$ok ? {ok  } : {FAIL}}] $name $why"
+                    if {$ok} { incr nok } else { incr nbad }
+                }
+            }
         }
-        lappend out $l
     }
-    if {$n != 1} { sim::fail "planting: found $n rows for $cell $corner $temp" }
-    set planted [file join $dir planted_metastability.md]
-    set f [open $planted w]; puts -nonewline $f [join $out \n]; close $f
-    puts "committed numbers against $planted (tau rise x $PLANT):"
-    set bad [compare $ref [row $planted $cell $corner $temp]]
-    if {![llength $bad]} { puts "FAIL: a tau off by [format %.0f [expr {($PLANT-1)*100}]] % in the report was not caught"; return 1 }
-    puts "PASS: the planted tau is caught ([join $bad {; }])"
+    if {$nbad} { puts "FAIL: $nbad of [expr {$nok+$nbad}] planted cases not as planned (copies in $pdir)"; return 1 }
+    puts "PASS: $nok planted cases as planned: $PLANT_OUT x tolerance caught for the quantity and direction planted, $PLANT_IN x passes (copies in $pdir)"
     return 0
 }
 

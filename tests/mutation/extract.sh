@@ -5,9 +5,10 @@
 # then e.g.  bash scripts/lvs_netgen.sh --spice OUTDIR/TOP.lvs.spice --cdl build/cdl/TOP.cdl --top TOP
 #            python3 sim/run_sim.py TOP tt --pex OUTDIR/TOP.pex.spice
 set -u
+# the kit files Magic uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
+tclsh "$(dirname "$0")/../../tcl/kit.tcl" require extract || exit 2
 [ $# = 3 ] || { echo "usage: extract.sh X.gds TOP OUTDIR"; exit 2; }
 [ -f "$1" ] || { echo "extract.sh: GDS '$1' not found"; exit 2; }
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 mkdir -p "$3"
 MUT_GDS=$1 MUT_CELL=$2 MUT_OUT=$3 magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" \
