@@ -2,6 +2,7 @@
 # with its Liberty table value (within 10 %).
 #
 #   tclsh char/resim.tcl [-lib FILE] [-corner C] [-cells "a b"] [-damage CELL]
+#                        [-plant CELL RATIO] [-limits "CELL ..."]
 #
 # The arc: cell_rise at the table's mid point (index_1[3], index_2[3]) of the
 # first timing arc of the first output (combinational A->Y, flops CLK->Q);
@@ -12,12 +13,23 @@
 # -damage CELL: check a copy of the Liberty whose checked value of CELL is
 # halved, and pass only if the check then fails on CELL (proves the check
 # can fail).
+# The judge: error = sim/table - 1, ok if |error| <= TOL (TOL below).
+# -plant CELL RATIO: simulate CELL's arc, write a copy of the Liberty whose
+# checked value of CELL is that simulated value / RATIO (%.9g), and check CELL
+# on the copy as any Liberty (exit 0 within TOL, 1 not): the judge then sees
+# sim/table = RATIO, an error of RATIO - 1 (printed to 1e-7 on a "plant:" line).
+# -limits "CELL ..." (or CELL,CELL): just past and just inside TOL (issue 12): for each cell,
+# -plant with RATIO = 1 + 1.1*TOL and 1 - 1.1*TOL must fail on that cell (exit 1
+# and its judge line, not a tool error), 1 + 0.9*TOL and 1 - 0.9*TOL must pass;
+# the error the judge saw must be the planted one (else the case is void, exit 2).
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
 source $here/liberty.tcl
 
 namespace eval resim {
     variable TOL 0.10
+    variable LIMIT_STEPS {1.1 0.9}   ;# -limits: error planted at +- 1.1*TOL (past) and +- 0.9*TOL (inside)
+    variable LAND 1e-6               ;# -limits: the judged error must sit within 1e-6 of the planted one
 }
 
 proc resim::registered {} {
@@ -95,8 +107,9 @@ proc resim::check_cell {lib corner cell work} {
     }
 }
 
-# copy of a Liberty with the checked value of one cell halved
-proc resim::damage {src dst cell} {
+# copy of a Liberty with the checked value of one cell halved (or, with
+# newval, written as newval)
+proc resim::damage {src dst cell {newval {}}} {
     set f [open $src]; set t [read $f]; close $f
     set i [string first "cell ($cell)" $t]
     if {$i < 0} { char::fail "no cell $cell in $src" }
@@ -112,24 +125,70 @@ proc resim::damage {src dst cell} {
             set q0 [string first "\"" $t [expr {$pos+1}]]
             set q1 [string first "\"" $t [expr {$q0+1}]]
             set vals [split [string range $t [expr {$q0+1}] [expr {$q1-1}]] ,]
-            lset vals 3 " [char::ft [expr {[string trim [lindex $vals 3]]/2.0}]]"
+            lset vals 3 " [expr {$newval ne {} ? $newval : [char::ft [expr {[string trim [lindex $vals 3]]/2.0}]]}]"
             set t [string replace $t [expr {$q0+1}] [expr {$q1-1}] [join $vals ,]]
         }
         tie - fill {
             regexp -start $i -indices {cell_leakage_power : ([-0-9.]+);} $t -> ix
             set old [string range $t {*}$ix]
-            set t [string replace $t {*}$ix [char::fl [expr {$old/2.0 + ($old == 0 ? 1.0 : 0)}]]]
+            set t [string replace $t {*}$ix [expr {$newval ne {} ? $newval : [char::fl [expr {$old/2.0 + ($old == 0 ? 1.0 : 0)}]]}]]
         }
     }
     set f [open $dst w]; puts -nonewline $f $t; close $f
 }
 
+# -limits: the four -plant cases of each cell, each run as its own resim
+proc resim::limits {cells corner libf} {
+    variable TOL; variable LIMIT_STEPS; variable LAND
+    puts "resim limits: TOL [expr {$TOL*100}] %, error = sim/table - 1; cases at +-[join [lmap s $LIMIT_STEPS {format %g [expr {$s*$TOL*100}]}] { and +-}] % ($libf)"
+    set nbad 0; set n 0
+    foreach cell $cells {
+        foreach s $LIMIT_STEPS kind {past inside} {
+            foreach sign {+1 -1} {
+                set e [expr {$sign*$s*$TOL}]
+                set ratio [format %.12g [expr {1.0 + $e}]]
+                set t0 [clock milliseconds]
+                set rc [catch {exec tclsh [file join $::here resim.tcl] -corner $corner -lib $libf -plant $cell $ratio 2>@1} out opt]
+                if {$rc} {
+                    set ec [dict get $opt -errorcode]
+                    set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 2}]
+                }
+                set dt [expr {([clock milliseconds] - $t0)/1000.0}]
+                # the judge line of the cell and the error it saw, to 1e-7
+                if {$rc == 2 || ![regexp -line [string map [list @CELL@ $cell] {^(ok  |FAIL) @CELL@ .* table +(\S+)  sim +(\S+)  error +(\S+) %$}] $out line st tv sv] ||
+                    ![regexp -line {^plant: .* error = sim/table - 1 = (\S+) \(planted (\S+)\)$} $out -> got want]} {
+                    char::fail "case $cell ratio $ratio void: resim -plant exit $rc, no judge line:
+$out"
+                }
+                if {abs($got - $e) > $LAND} { char::fail "case $cell ratio $ratio void: the judge saw error $got, planted $e" }
+                if {$kind eq "past"} {
+                    set ok [expr {$rc == 1 && $st eq "FAIL" && [regexp -line "^0 of 1 cells within" $out]}]
+                    set why [expr {$ok ? "caught: [string trim $line]" : "NOT caught: resim exit $rc (want 1): [string trim $line]"}]
+                } else {
+                    set ok [expr {$rc == 0 && $st eq "ok  " && [regexp -line "^1 of 1 cells within" $out]}]
+                    set why [expr {$ok ? "passes: [string trim $line]" : "does NOT pass: resim exit $rc: [string trim $line]"}]
+                }
+                puts [format "%s %-16s %-6s ratio %-8s error %+.7f (limit +-%g) %.1f s: %s" [expr {$ok ? "ok  " : "FAIL"}] $cell $kind $ratio $got $TOL $dt $why]
+                incr n; if {!$ok} { incr nbad }
+            }
+        }
+    }
+    puts "[expr {$nbad ? "FAIL" : "PASS"}]: [expr {$n - $nbad}] of $n resim tolerance cases as planned (past TOL caught, inside passes)"
+    return [expr {$nbad > 0}]
+}
+
 proc resim::main {argv} {
     variable TOL
-    set opt [dict create -corner tt_1p20V_27C -lib {} -cells {} -damage {}]
-    foreach {k v} $argv {
-        if {![dict exists $opt $k]} { char::fail "unknown option '$k' (use -lib -corner -cells -damage)" }
-        dict set opt $k $v
+    set opt [dict create -corner tt_1p20V_27C -lib {} -cells {} -damage {} -plant {} -limits {}]
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set k [lindex $argv $i]
+        if {![dict exists $opt $k]} { char::fail "unknown option '$k' (use -lib -corner -cells -damage -plant -limits)" }
+        if {$k eq "-plant"} {
+            if {$i + 2 >= [llength $argv]} { char::fail "-plant wants CELL RATIO" }
+            dict set opt $k [lrange $argv [expr {$i+1}] [expr {$i+2}]]; incr i 2; continue
+        }
+        if {$i + 1 >= [llength $argv]} { char::fail "option $k wants a value" }
+        dict set opt $k [lindex $argv [incr i]]
     }
     set corner [dict get $opt -corner]
     if {![dict exists $::char::CORNERS $corner]} { char::fail "unknown corner '$corner'" }
@@ -138,9 +197,31 @@ proc resim::main {argv} {
     set cells [dict get $opt -cells]
     if {$cells eq {}} { set cells [registered] }
     set dmg [dict get $opt -damage]
+    set plant [dict get $opt -plant]
+    if {[dict get $opt -limits] ne {}} {
+        if {$dmg ne {} || $plant ne {}} { char::fail "-limits runs alone (no -damage, -plant)" }
+        return [limits [regexp -all -inline {[^\s,]+} [dict get $opt -limits]] $corner $libf]
+    }
+    if {$dmg ne {} && $plant ne {}} { char::fail "-damage and -plant exclude each other" }
     # each kind of run works in its own folder: the gate runs them in parallel
     set work $::char::root/build/char/resim/$corner[expr {$dmg ne {} ? ".damage" : ""}]
+    if {$plant ne {}} {
+        lassign $plant pcell ratio
+        if {![string is double -strict $ratio] || $ratio <= 0} { char::fail "-plant RATIO '$ratio' is not a positive number" }
+        set work $::char::root/build/char/resim/$corner.plant.$pcell.[format %.6f $ratio]
+    }
     file delete -force $work
+    if {$plant ne {}} {
+        file mkdir $work
+        if {[dict get [char::describe $pcell] kind] eq "fill"} { char::fail "$pcell: fill/tap cells have no value to plant (their check is zero leakage, no device)" }
+        lassign [check_cell [liberty::parse $libf] $corner $pcell $work] what tv0 sv0
+        if {$sv0 == 0} { char::fail "$pcell: simulated $what is 0, nothing to scale" }
+        set pv [format %.9g [expr {$sv0/double($ratio)}]]
+        damage $libf $work/planted.lib $pcell $pv
+        puts "planted copy: $work/planted.lib: $pcell $what = sim [format %.9g $sv0] / $ratio = $pv (was $tv0)"
+        set libf $work/planted.lib
+        set cells [list $pcell]
+    }
     if {$dmg ne {}} {
         file mkdir $work
         damage $libf $work/damaged.lib $dmg
@@ -164,6 +245,7 @@ proc resim::main {argv} {
         set err [expr {$tv == 0 ? 1e9 : ($sv - $tv)/double($tv)}]
         set st [expr {abs($err) <= $TOL ? "ok  " : "FAIL"}]
         puts [format "%s %-18s %-40s table %10.5f  sim %10.5f  error %+6.2f %%" $st $cell $what $tv $sv [expr {100*$err}]]
+        if {$plant ne {}} { puts [format "plant: %s table %.9g sim %.9g error = sim/table - 1 = %+.7f (planted %+.7f)" $cell $tv $sv $err [expr {$ratio - 1}]] }
         if {$st eq "FAIL"} { lappend bad $cell }
     }
     if {$dmg ne {}} {

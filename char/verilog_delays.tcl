@@ -9,7 +9,9 @@
 #     module's $setup / $hold / $width numbers above
 # Only numbers (and the line's PLACEHOLDER comment) change; the file is
 # re-read right before writing and written through a temporary name.
-#   tclsh char/verilog_delays.tcl [-check]     (make verilog-delays)
+#   tclsh char/verilog_delays.tcl [-check [-verilog FILE]]     (make verilog-delays)
+# -check compares (FILE, default views/verilog/sehold.v) with the numbers the
+# Liberty gives, to the printed 1 ps, and changes nothing.
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
 source $here/liberty.tcl
@@ -21,6 +23,16 @@ proc vd::fmt {x} { format %.3f [expr {max($x, 0.0)}] }
 proc vd::main {argv} {
     set root $::char::root
     set vf $root/views/verilog/sehold.v
+    set check 0
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        switch -- [lindex $argv $i] {
+            -check   { set check 1 }
+            -verilog { set vf [lindex $argv [incr i]] }
+            default  { char::fail "unknown option '[lindex $argv $i]' (use -check, -verilog FILE)" }
+        }
+    }
+    if {$vf ne "$root/views/verilog/sehold.v" && !$check} { char::fail "-verilog FILE only goes with -check" }
+    if {![file exists $vf]} { char::fail "Verilog file $vf not found" }
     set lib [liberty::parse $root/views/lib/sehold_tt_1p20V_27C.lib]
     set sl [lindex $::char::SLEW $::char::MID_SLEW]; set cl [lindex $::char::LOAD $::char::MID_LOAD]
     set f [open $vf]; set text [read $f]; close $f
@@ -52,35 +64,35 @@ proc vd::main {argv} {
                 if {$type in {setup_rising hold_rising}} {
                     set v [vd::fmt [expr {max([liberty::interp [liberty::table $lib $t rise_constraint] $sl $sl], [liberty::interp [liberty::table $lib $t fall_constraint] $sl $sl])}]]
                     if {$type eq "setup_rising"} {
-                        set body [regsub -all "(\\\$setup\\(\\s*$out_pin\\s*,\\s*posedge\\s+$rel\\s*,\\s*)\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
+                        set body [regsub -all "(\\\$setup\\(\\s*$out_pin\\s*,\\s*posedge\\s+$rel\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
                     } else {
-                        set body [regsub -all "(\\\$hold\\(\\s*posedge\\s+$rel\\s*,\\s*$out_pin\\s*,\\s*)\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
+                        set body [regsub -all "(\\\$hold\\(\\s*posedge\\s+$rel\\s*,\\s*$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
                     }
                 }
                 if {$type eq "min_pulse_width"} {
                     set hi [vd::fmt [liberty::interp [liberty::table $lib $t rise_constraint] $sl]]
                     set lo [vd::fmt [liberty::interp [liberty::table $lib $t fall_constraint] $sl]]
-                    set body [regsub -all "(\\\$width\\(\\s*posedge\\s+$out_pin\\s*,\\s*)\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$hi\\2  $note"]
-                    set body [regsub -all "(\\\$width\\(\\s*negedge\\s+$out_pin\\s*,\\s*)\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$lo\\2  $note"]
+                    set body [regsub -all "(\\\$width\\(\\s*posedge\\s+$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$hi\\2  $note"]
+                    set body [regsub -all "(\\\$width\\(\\s*negedge\\s+$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$lo\\2  $note"]
                 }
             }
         }
         # behavioural checks (`ifdef SEHOLD_BEHAV_CHECKS): the same limits
         # as the specify block's checks
         foreach {re lp} {
-            {\$setup\(\s*\w+\s*,\s*posedge\s+\w+\s*,\s*([0-9.]+)} T_SETUP
-            {\$hold\(\s*posedge\s+\w+\s*,\s*\w+\s*,\s*([0-9.]+)} T_HOLD
-            {\$width\(\s*posedge\s+\w+\s*,\s*([0-9.]+)} T_WIDTH_HI
-            {\$width\(\s*negedge\s+\w+\s*,\s*([0-9.]+)} T_WIDTH_LO
+            {\$setup\(\s*\w+\s*,\s*posedge\s+\w+\s*,\s*(-?[0-9.]+)} T_SETUP
+            {\$hold\(\s*posedge\s+\w+\s*,\s*\w+\s*,\s*(-?[0-9.]+)} T_HOLD
+            {\$width\(\s*posedge\s+\w+\s*,\s*(-?[0-9.]+)} T_WIDTH_HI
+            {\$width\(\s*negedge\s+\w+\s*,\s*(-?[0-9.]+)} T_WIDTH_LO
         } {
             if {[regexp $re $body -> v]} {
-                set body [regsub -all "(parameter real $lp = )\[0-9.\]+;" $body "\\1$v;"]
+                set body [regsub -all "(parameter real $lp = )-?\[0-9.\]+;" $body "\\1$v;"]
             }
         }
         append out $body
     }
     append out [string range $text $pos end]
-    if {[lindex $argv 0] eq "-check"} {
+    if {$check} {
         if {$out ne $text} { puts "FAIL: $vf specify numbers differ from the tt 27 C Liberty (make verilog-delays)"; return 1 }
         puts "ok: $vf specify numbers equal the tt 27 C Liberty"; return 0
     }

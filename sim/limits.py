@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Just past every limit of sim/run_sim.py's non-logic judges (issue 12).
+"""Just past every limit of sim/run_sim.py's judges (issue 12).
 
-usage: sim/limits.py tie|leak [--corners tt,ss]
+usage: sim/limits.py tie|leak|logic [--corners tt,ss]
 
 Each case is a copy of the extracted netlist made at test time under
 build/sim/limits/<kind>/, run through sim/run_sim.py unchanged (same deck,
@@ -17,6 +17,16 @@ The limits are run_sim.py's own constants (imported, never retyped):
   leak : LEAK_MAX. The extracted fill/tap cell gets an ideal current source
          between its rails of LEAK_MAX * (1 +- LEAK_STEP) (1.1 nA past,
          0.9 nA inside), drawn VDD->VSS and also VSS->VDD (the judge is |I(VDD)|).
+  logic: HI / LO, the logic levels of the logic cells (an output between them
+         is X and fails). The extracted cell's output net is renamed to an
+         internal net and the port driven by an ideal source
+         Y = VSS + lo*V(VDD,VSS) + (hi-lo)*V(internal,VSS): the function is kept
+         and the rails map to lo*VDD and hi*VDD. Planted high level
+         hi = 1 - (1-HI)*(1 +- LOGIC_STEP) (0.89 past, 0.91 inside, lo = 0) and
+         low level lo = LO*(1 +- LOGIC_STEP) (0.11 past, 0.09 inside, hi = 1);
+         inverter and buffer, every corner. Past: every sample where the model
+         wants the planted level is X (its FAIL line names the vector, the
+         output and its level), every other sample passes.
 The simulated value (ngspice's RESULT line in the case's ngspice.log) is
 printed beside the intended one and must sit on it (else the case is void: exit 2).
 Exit 0 all cases as planned, 1 a case not as planned, 2 tool error.
@@ -31,10 +41,13 @@ import run_sim  # noqa: E402  (the judge's constants)
 REPO = run_sim.REPO
 TIE_STEP = 0.05   # just past / inside: the tie limit (2 % of VDD) times 1 +- 0.05 -> 2.1 % / 1.9 %
 LEAK_STEP = 0.10  # the supply current limit (1 nA) times 1 +- 0.10 -> 1.1 nA / 0.9 nA
+LOGIC_STEP = 0.10  # a logic level's distance from its rail (0.1 VDD) times 1 +- 0.10 -> 0.89 / 0.91, 0.11 / 0.09 VDD
 LAND_TIE = 1e-5   # the simulated level must sit within 1e-5 VDD of the intended one (ngspice prints 6 digits)
 LAND_LEAK = 1e-4  # and the current within 0.01 % of the intended one
 TIE_CELLS = {"sehold_tiehi": "1", "sehold_tielo": "0"}
 LEAK_CELLS = ("sehold_fill_1", "sehold_fill_2", "sehold_fill_4", "sehold_tap")
+LOGIC_CELLS = ("sehold_inv_x1", "sehold_buf_x2")
+LAND_LOGIC = 1e-5  # a planted sample must sit within 1e-5 VDD of the intended level
 
 
 class Void(Exception):
@@ -147,8 +160,115 @@ def leak_cases(work, corners):
     return rows
 
 
+def plant_output(src, dst, cell, outs, lo, hi):
+    """Copy src to dst with each output port P of cell renamed inside the subckt to the
+    internal net P_core and P driven by an ideal source mapping VSS..VDD on P_core to
+    lo..hi (fractions of VDD)."""
+    if not os.path.isfile(src):
+        raise Void("extracted netlist not found: %s (run make first)" % src)
+    out, n, inside, renamed = [], 0, False, dict((p, 0) for p in outs)
+    text = open(src).read()
+    for p in outs:
+        if re.search(r"(^|\s)%s_core(\s|$)" % re.escape(p), text):
+            raise Void("%s: net %s_core already exists" % (src, p))
+    for s in run_sim.logical_lines(src):
+        w = s.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            n += 1
+            inside = True
+            miss = [p for p in outs if p not in w[2:]]
+            if miss:
+                raise Void("%s: outputs %s are not ports of .subckt %s" % (src, miss, cell))
+            out.append(s)
+            for p in outs:
+                core = p + "_core"
+                out.append("* planted: %s = ideal source of %s_core, rails mapped to %.6g and %.6g VDD" % (p, p, lo, hi))
+                out.append("BPLANT_%s %s VSS V = %.12g*V(VDD,VSS) + %.12g*V(%s,VSS)" % (p, p, lo, hi - lo, core))
+            continue
+        if inside and w and w[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and w and not w[0].startswith("*"):
+            # element line: rename the output net (parameters carry '=' and never match)
+            for k, tok in enumerate(w):
+                if tok in renamed:
+                    w[k] = tok + "_core"
+                    renamed[tok] += 1
+            s = " ".join(w)
+        out.append(s)
+    if n != 1:
+        raise Void("found %d .subckt %s lines in %s" % (n, cell, src))
+    if not all(renamed.values()):
+        raise Void("%s: output net(s) %s not found in the body of %s" % (src, [p for p in outs if not renamed[p]], cell))
+    with open(dst, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+# run_sim's logic sample line: "ok   vector 0 in A=0: Y = 1.2000 V -> 1, Verilog 1"
+SAMPLE_RE = re.compile(r"^(ok  |FAIL) vector (\d+) in \S+=\S+: (\S+) = (\S+) V -> ([01X]), Verilog ([01])$")
+
+
+def logic_cases(work, corners):
+    rows = []
+    for cell in LOGIC_CELLS:
+        pex = os.path.join(REPO, "build/spice/%s.pex.spice" % cell)
+        cdl = os.path.join(REPO, "build/cdl/%s.cdl" % cell)
+        _, info, _ = run_sim.subckt(cdl, cell)
+        outs = [p for p in info if info[p] == "O"]
+        if not outs or not any(info[p] == "I" for p in info):
+            raise Void("%s: not a logic cell (pins %s)" % (cell, info))
+        for corner in corners:
+            vdd = run_sim.CORNERS[corner][1]
+            for level in ("1", "0"):
+                for kind, k in (("past", 1 + LOGIC_STEP), ("inside", 1 - LOGIC_STEP)):
+                    if level == "1":
+                        f = 1.0 - (1.0 - run_sim.HI) * k   # planted high level, fraction of VDD
+                        lo, hi, limit = 0.0, f, run_sim.HI
+                    else:
+                        f = run_sim.LO * k                 # planted low level
+                        lo, hi, limit = f, 1.0, run_sim.LO
+                    name = "%s_%s_%s_%s" % (cell, corner, "high" if level == "1" else "low", kind)
+                    dst = os.path.join(work, name + ".pex.spice")
+                    plant_output(pex, dst, cell, outs, lo, hi)
+                    rc, log, res = run_case(name, cell, corner, dst, os.path.join(work, name))
+                    if rc == 2:
+                        raise Void("%s: run_sim exit 2:\n%s" % (name, log[-2000:]))
+                    samples = [SAMPLE_RE.match(l) for l in log.splitlines()]
+                    samples = [m for m in samples if m]
+                    planted = [m for m in samples if m.group(6) == level]
+                    if not planted or len(samples) != len(res) - sum(1 for r in res if r.startswith("i_")):
+                        raise Void("%s: run_sim sample lines %d, ngspice output samples %d, at the planted level %d" % (
+                            name, len(samples), len(res), len(planted)))
+                    levels = []
+                    for m in planted:
+                        y = res["s_%s_%s" % (m.group(3).lower(), m.group(2))]
+                        if abs(y / vdd - f) > LAND_LOGIC:
+                            raise Void("%s: vector %s: simulated %s = %.6g V = %.6f VDD, planted %.6f VDD" % (
+                                name, m.group(2), m.group(3), y, y / vdd, f))
+                        levels.append(y)
+                    fails = [l for l in log.splitlines() if l.startswith("FAIL")]
+                    if kind == "past":
+                        # caught: exactly the samples at the planted level fail, as X, and the summary
+                        summ = [l for l in fails if re.match(r"^FAIL: %s at %s: \d+ samples vs Verilog" % (cell, corner), l)]
+                        want = ["FAIL vector %s in" % m.group(2) for m in planted]
+                        hit = [l for l in fails if SAMPLE_RE.match(l) and SAMPLE_RE.match(l).group(6) == level
+                               and SAMPLE_RE.match(l).group(5) == "X"]
+                        other = [l for l in fails if l not in hit and l not in summ]
+                        ok = rc == 1 and len(summ) == 1 and not other and len(hit) == len(planted) and \
+                            all(any(h.startswith(w) for h in hit) for w in want)
+                        why = ("caught: %d sample(s) X, e.g. %s" % (len(hit), hit[0]) if ok else
+                               "NOT caught as planned: run_sim exit %d (want 1), FAIL lines %s" % (rc, fails))
+                    else:
+                        ok, why = judge(name, rc, log, False, None)
+                    print("%s %-30s %s level %s = %s V = %s VDD (%.2f V; limit %s %.2f, planted %.4f): %s" % (
+                        "ok  " if ok else "FAIL", name, "high" if level == "1" else "low", outs[0] if len(outs) == 1 else outs,
+                        "/".join("%.6g" % y for y in levels), "/".join("%.6f" % (y / vdd) for y in levels), vdd,
+                        ">=" if level == "1" else "<=", limit, f, why))
+                    rows.append(ok)
+    return rows
+
+
 def main(argv):
-    if len(argv) < 1 or argv[0] not in ("tie", "leak"):
+    if len(argv) < 1 or argv[0] not in ("tie", "leak", "logic"):
         print(__doc__)
         return 2
     corners = list(run_sim.CORNERS)
@@ -165,9 +285,9 @@ def main(argv):
     if os.path.isdir(work):
         subprocess.run(["rm", "-rf", work])
     os.makedirs(work)
-    print("run_sim.py limits: TIE_HI %g, TIE_LO %g (fraction of VDD), LEAK_MAX %g A; corners %s" % (
-        run_sim.TIE_HI, run_sim.TIE_LO, run_sim.LEAK_MAX, ", ".join(corners)))
-    rows = tie_cases(work, corners) if argv[0] == "tie" else leak_cases(work, corners)
+    print("run_sim.py limits: TIE_HI %g, TIE_LO %g, HI %g, LO %g (fraction of VDD), LEAK_MAX %g A; corners %s" % (
+        run_sim.TIE_HI, run_sim.TIE_LO, run_sim.HI, run_sim.LO, run_sim.LEAK_MAX, ", ".join(corners)))
+    rows = {"tie": tie_cases, "leak": leak_cases, "logic": logic_cases}[argv[0]](work, corners)
     nbad = rows.count(False)
     print("%s: %d of %d %s limit cases as planned (past the limit caught, inside passes); copies in %s" % (
         "PASS" if not nbad else "FAIL", len(rows) - nbad, len(rows), argv[0], os.path.relpath(work, REPO)))

@@ -11,17 +11,18 @@
 # each rising edge (3 ns setup, 2 ns hold). D sequence: a directed part
 # (runs, isolated 1 and 0, toggling every cycle) then RANDOM_N bits from a
 # fixed-seed LCG. Retention: in cycles PAUSED both clock phases are
-# stretched by PAUSE (200 us): the high phase (master holding) after the edge
-# and the low phase (slave holding) before the next edge. During each pause D
-# is held at the complement of what the closed latch of the first stage
-# stores: in the high phase D moves to !D(k) 2 ns after the edge and to its
-# next value at the end of the pause; in the low phase D moves to the
-# complement of the slave's value 1 ns after the falling edge (the open master
-# follows it) and to D(k) 3 ns before the edge (the normal setup). A node
-# that holds only on its capacitance (a keeper cut) then sees the other level
-# across the off pass gate for the whole pause, and the pause is long enough
-# at ss 1.08 V 125 C for its leakage to flip it (the planted keeper cuts of
-# bench/ff/plant_keeper.tcl must fail). Q held in those cycles covers 0 and 1
+# stretched by PAUSE (200 us at ss, 20 us at tt: CORNERS): the high phase
+# (master holding) after the edge and the low phase (slave holding) before
+# the next edge. During each pause D is held at the complement of what the
+# closed latch of the first stage stores: in the high phase D moves to !D(k)
+# 2 ns after the edge and to its next value at the end of the pause; in the
+# low phase D moves to the complement of the slave's value 1 ns after the
+# falling edge (the open master follows it) and to D(k) 3 ns before the edge
+# (the normal setup). A node that holds only on its capacitance (a keeper
+# cut) then sees the other level across the off pass gate for the whole
+# pause, and the pause is long enough at ss 1.08 V 125 C for its leakage to
+# flip it (the planted keeper cuts of bench/ff/plant_keeper.tcl must fail:
+# the gate's ff_keeper_cut_* lines). Q held in those cycles covers 0 and 1
 # for every latency 1..3 (checked).
 # Fixture: CLK pin from sehold_inv_x2 and D pin from sehold_inv_x1
 # (extracted), fed by PWL sources with 50 ps ramps (breakpoints at every
@@ -33,7 +34,7 @@
 # itself must show the cell's latency (Q = D of N edges before) or the check
 # stops: a wrong model would make the comparison vacuous.
 # Extracted netlist: Q sampled at the same instants; >= 0.9 VDD is 1,
-# <= 0.1 VDD is 0, anything between fails. Compared on every cycle where the
+# <= 0.1 VDD is 0 (QHI, QLO), anything between fails. Compared on every cycle where the
 # model's Q is 0 or 1 (the first N cycles are x until the pipeline fills).
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
@@ -45,11 +46,17 @@ namespace eval func {
     variable SEED 20260116
     variable RANDOM_N 32
     variable DIRECTED {0 0 1 1 1 0 0 0 1 0 1 0 1 1 0 1 0 0 1 0}
-    variable CORNERS {tt {1.2 27} ss {1.08 125}}
-    variable PAUSE 200e-6
+    # corner: VDD, temperature, clock-stop length. The stop is long at the hot
+    # slow corner, where a dynamic node leaks fastest; at tt 27 C the leakage
+    # is far too small for any stop a gate can afford to flip it.
+    variable CORNERS {tt {1.2 27 20e-6} ss {1.08 125 200e-6}}
+    variable PAUSE ;# the running corner's clock-stop length (main)
     variable RELTOL {1e-5 1e-6}
     variable PAUSED {4 5 6 7 8 9 10 11}
     variable KITV {verilog/sg13g2_stdcell.v}
+    # Q levels (fraction of VDD): >= QHI is 1, <= QLO is 0, between is X (bench/ff/limits.tcl reads them)
+    variable QHI 0.9
+    variable QLO 0.1
 }
 
 proc func::dseq {} {
@@ -175,7 +182,7 @@ endmodule
 }
 
 proc func::main {argv} {
-    variable PERIOD; variable DSHIFT; variable EDGE; variable CORNERS; variable PAUSED
+    variable PERIOD; variable DSHIFT; variable EDGE; variable CORNERS; variable PAUSED; variable PAUSE
     set expfail 0; set netfile ""
     set args {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -189,7 +196,7 @@ proc func::main {argv} {
     if {[llength $args] != 2} { sim::fail "usage: func.tcl CELL tt|ss \[--netlist FILE\] \[--expect-fail\]" }
     lassign $args cell corner
     if {![dict exists $CORNERS $corner]} { sim::fail "unknown corner '$corner' (tt or ss)" }
-    lassign [dict get $CORNERS $corner] vdd temp
+    lassign [dict get $CORNERS $corner] vdd temp PAUSE
     if {$netfile ne ""} { sim::override $cell $netfile }
     # one run folder per netlist: the mutation tests check copies that share
     # the file name (<dir>/CELL.pex.spice) in parallel gate lines, so the tag
@@ -265,11 +272,12 @@ VD ds 0 PWL($dw)
         puts "note: ngspice stopped at reltol [lindex $RELTOL 0] (Timestep too small); repeated at reltol $tol"
         set r [sim::run $rundir func [string map [list @RELTOL@ $tol] $d]]
     }
+    variable QHI; variable QLO
     set sim {}
     for {set k 0} {$k < $n} {incr k} {
         if {![dict exists $r qs$k]} { sim::fail "sample qs$k missing (log $rundir/func.log)" }
         set v [dict get $r qs$k]
-        lappend sim [expr {$v >= 0.9*$vdd ? 1 : ($v <= 0.1*$vdd ? 0 : "X")}]
+        lappend sim [expr {$v >= $QHI*$vdd ? 1 : ($v <= $QLO*$vdd ? 0 : "X")}]
         lappend volts $v
     }
     set bad {}; set cmp 0

@@ -108,8 +108,14 @@ module sehold_acff_x1 (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.357;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q <= 1'bx;
@@ -118,12 +124,12 @@ module sehold_acff_x1 (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_r = 1'b1;
@@ -133,7 +139,7 @@ module sehold_acff_x1 (input D, input CLK, output Q);
     if (bad_r) #0 q <= 1'bx;
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= 1'bx;
@@ -171,8 +177,14 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.280;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q <= 1'bx;
@@ -181,12 +193,12 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_r = 1'b1;
@@ -196,7 +208,7 @@ module sehold_tgff_x1 (input D, input CLK, output Q);
     if (bad_r) #0 q <= 1'bx;
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= 1'bx;
@@ -237,8 +249,14 @@ module sehold_sync2_acff (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.372;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q[0] <= 1'bx;
@@ -247,12 +265,12 @@ module sehold_sync2_acff (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0; bad_w = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_w = 1'b1;
@@ -263,7 +281,7 @@ module sehold_sync2_acff (input D, input CLK, output Q);
     if (bad_w) #0 q <= {2{1'bx}};
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= {2{1'bx}};
@@ -304,8 +322,14 @@ module sehold_sync3_acff (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.373;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q[0] <= 1'bx;
@@ -314,12 +338,12 @@ module sehold_sync3_acff (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0; bad_w = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_w = 1'b1;
@@ -330,7 +354,7 @@ module sehold_sync3_acff (input D, input CLK, output Q);
     if (bad_w) #0 q <= {3{1'bx}};
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= {3{1'bx}};
@@ -371,8 +395,14 @@ module sehold_sync2_tgff (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.292;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q[0] <= 1'bx;
@@ -381,12 +411,12 @@ module sehold_sync2_tgff (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0; bad_w = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_w = 1'b1;
@@ -397,7 +427,7 @@ module sehold_sync2_tgff (input D, input CLK, output Q);
     if (bad_w) #0 q <= {2{1'bx}};
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= {2{1'bx}};
@@ -438,8 +468,14 @@ module sehold_sync3_tgff (input D, input CLK, output Q);
   parameter real T_WIDTH_LO = 0.292;  // = $width(negedge CLK)
   real t_d = -1.0e9, t_cr = -1.0e9, t_cf = -1.0e9;
   reg bad_r, bad_w;
+  // Times here are whole ps (`timescale 1ns/1ps), but a difference of two
+  // reals is not exact (14.000 - 13.483 < 0.517): intervals and limits are
+  // compared in whole ps, so an edge exactly at the limit never fires.
+  function lt_ps(input real dt, input real lim);
+    lt_ps = $floor(dt * 1000.0 + 0.5) < $floor(lim * 1000.0 + 0.5);
+  endfunction
   always @(D) begin
-    if ($realtime - t_cr < T_HOLD) begin
+    if (lt_ps($realtime - t_cr, T_HOLD)) begin
       $display("SEHOLD_VIOLATION hold %m: D changed %0.4f ns after CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_HOLD, $realtime);
       q[0] <= 1'bx;
@@ -448,12 +484,12 @@ module sehold_sync3_tgff (input D, input CLK, output Q);
   end
   always @(posedge CLK) begin
     bad_r = 1'b0; bad_w = 1'b0;
-    if ($realtime - t_d < T_SETUP) begin
+    if (lt_ps($realtime - t_d, T_SETUP)) begin
       $display("SEHOLD_VIOLATION setup %m: D changed %0.4f ns before CLK rose (limit %0.4f ns) at %0.4f ns",
                $realtime - t_d, T_SETUP, $realtime);
       bad_r = 1'b1;
     end
-    if ($realtime - t_cf < T_WIDTH_LO) begin
+    if (lt_ps($realtime - t_cf, T_WIDTH_LO)) begin
       $display("SEHOLD_VIOLATION width_lo %m: CLK low for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cf, T_WIDTH_LO, $realtime);
       bad_w = 1'b1;
@@ -464,7 +500,7 @@ module sehold_sync3_tgff (input D, input CLK, output Q);
     if (bad_w) #0 q <= {3{1'bx}};
   end
   always @(negedge CLK) begin
-    if ($realtime - t_cr < T_WIDTH_HI) begin
+    if (lt_ps($realtime - t_cr, T_WIDTH_HI)) begin
       $display("SEHOLD_VIOLATION width_hi %m: CLK high for %0.4f ns (limit %0.4f ns) at %0.4f ns",
                $realtime - t_cr, T_WIDTH_HI, $realtime);
       q <= {3{1'bx}};

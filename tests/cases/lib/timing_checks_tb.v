@@ -17,6 +17,13 @@
 // A phase whose limit is 0 is skipped (NOLIMIT line; see below).
 // In each violation phase Q must be X after LAT-1 further clean edges, and
 // known again after LAT+1 clean edges with D held.
+// With -DSEHOLD_TB_EDGES (char/check_behav_edges.tcl) the phases above are
+// replaced by edge phases: each limit L, a whole number of ps, is approached
+// at REPS different absolute times (the k-th repetition starts k x 1.111 ns
+// later), "PHASE <check>_at_<k>" exactly at L (D edge L before / after the
+// rising edge, a CLK high or low phase L wide) and "PHASE <check>_past_<k>"
+// 1 ps inside it (L - 1 ps); after an at phase Q must be D delayed by LAT
+// edges, after a past phase X then known again as above.
 `timescale 1ns/1ps
 module tb;
   localparam LATMAX = 3;
@@ -81,6 +88,50 @@ module tb;
   defparam dut.T_WIDTH_LO = `FORCE_WIDTH_LO;
 `endif
 
+`ifdef SEHOLD_TB_EDGES
+`ifndef REPS
+`define REPS 20
+`endif
+  integer k, lp_s, lp_h, lp_wh, lp_wl;
+  // a limit in whole ps (the model's parameters are printed to 1 ps)
+  function integer to_ps(input real v);
+    begin
+      to_ps = $rtoi(v * 1000.0 + 0.5);
+      if (v * 1000.0 - to_ps > 1.0e-6 || to_ps - v * 1000.0 > 1.0e-6)
+        $display("TBFAIL limit %0.6f ns is not a whole number of ps", v);
+    end
+  endfunction
+  task edges;
+    begin
+      lp_s = to_ps(ts); lp_h = to_ps(th); lp_wh = to_ps(twh); lp_wl = to_ps(twl);
+      $display("EDGES reps %0d limits_ps setup %0d hold %0d width_hi %0d width_lo %0d",
+               `REPS, lp_s, lp_h, lp_wh, lp_wl);
+      for (i = 0; i < `LAT + 1; i = i + 1) cycle(1'b0);
+      for (k = 0; k < `REPS; k = k + 1) begin
+        #(k * 1.111);
+        $display("PHASE setup_at_%0d", k);     cyc_setup(lp_s / 1000.0); expect_known;
+        if (lp_s > 0) begin
+          $display("PHASE setup_past_%0d", k); cyc_setup((lp_s - 1) / 1000.0); expect_x_then_recover;
+        end
+        $display("PHASE hold_at_%0d", k);      cyc_hold(lp_h / 1000.0); expect_known;
+        if (lp_h > 0) begin
+          $display("PHASE hold_past_%0d", k);  cyc_hold((lp_h - 1) / 1000.0); expect_x_then_recover;
+        end
+        $display("PHASE width_hi_at_%0d", k);  cyc_whi(lp_wh / 1000.0); expect_known;
+        if (lp_wh > 0) begin
+          $display("PHASE width_hi_past_%0d", k); cyc_whi((lp_wh - 1) / 1000.0); expect_x_then_recover;
+        end
+        $display("PHASE width_lo_at_%0d", k);  cyc_wlo(lp_wl / 1000.0); expect_known;
+        if (lp_wl > 0) begin
+          $display("PHASE width_lo_past_%0d", k); cyc_wlo((lp_wl - 1) / 1000.0); expect_x_then_recover;
+        end
+        $display("PHASE rest_%0d", k);
+        cycle(D); expect_known;
+      end
+    end
+  endtask
+`endif
+
   initial begin
     ts = dut.T_SETUP; th = dut.T_HOLD; twh = dut.T_WIDTH_HI; twl = dut.T_WIDTH_LO;
     $display("LIMITS latency %0d setup %0.4f hold %0.4f width_hi %0.4f width_lo %0.4f",
@@ -96,6 +147,9 @@ module tb;
     seed = 5;
     pipe = 0;
     #10;
+`ifdef SEHOLD_TB_EDGES
+    edges;
+`else
     $display("PHASE clean");
     for (i = 0; i < `LAT + 1; i = i + 1) cycle(1'b0);
     for (i = 0; i < 40; i = i + 1) begin cycle($random(seed)); expect_known; end
@@ -112,6 +166,7 @@ module tb;
     if (twh > 0.0) begin cyc_whi(0.5*twh); expect_x_then_recover; end
     $display("PHASE width_lo");
     if (twl > 0.0) begin cyc_wlo(0.5*twl); expect_x_then_recover; end
+`endif
     $display("PHASE end");
     $display("TBDONE");
     $finish;

@@ -126,6 +126,25 @@ passes on the undamaged cell in the same run (`tests/mutation/README.md`).
     make mutation MUT_CELLS="sehold_buf_x2"    # restrict the damaged cells
     make mutation-report                       # on 2 cores -> reports/mutation.md (measured times)
 
+Every limit the gate judges (a tolerance, a rule value, a level, a slack)
+also has cases made at test time just past it, which must fail, and just
+inside it, which must pass: `tests/limits.md` lists each limit, where its
+value lives and the gate line that pins it.
+
+Storage loops: the flop check (`bench/ff/func.tcl`) stops the clock for
+200 us in both phases of eight cycles and holds D at the complement of the
+stored value meanwhile, so a latch that holds only on its capacitance flips at
+ss 1.08 V 125 C. Each flop latch and each synchroniser's stage-1 master and
+slave declare their keeper in the CDL (`*.KEEPER stage=1 NODE DEVICES`);
+`bench/ff/plant_keeper.tcl` cuts it in a copy of the extracted netlist (the
+devices found by matching the CDL against the extraction,
+`bench/ff/netmap.tcl`), and the `ff_keeper_cut_*` lines require the check to
+fail on it:
+
+    tclsh bench/ff/plant_keeper.tcl --list sehold_sync2_tgff 1     # M1 S1
+    tclsh bench/ff/plant_keeper.tcl sehold_sync2_tgff M1 build/spice/sehold_sync2_tgff.pex.spice /tmp/cut.spice
+    tclsh bench/ff/func.tcl sehold_sync2_tgff ss --netlist /tmp/cut.spice --expect-fail
+
 Damage of your own, any file:
 
     /opt/eda/bin/python scripts/mutate.py      # spacing, contact, cut, ringgap, swaplabels, swapnets, libdelay, lefpin, drcpack
