@@ -60,7 +60,9 @@ import drc_judge  # noqa: E402  (items(): lyrdb items with bbox; touch())
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 RULES_DEFAULT = os.path.join(KIT, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 RULES_TECH = os.path.join(KIT, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json")
-LYP = os.path.join(KIT, "tech", "sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402
+LYP = kitlayers.LYP
 LAYERS_DEF = os.path.join(KIT, "tech", "drc", "rule_decks", "layers_def.drc")
 
 # (rule name in the lyrdb, key in the rule table, kit layer, kind)
@@ -103,15 +105,7 @@ def read_rules():
 
 def read_layers():
     """{kit layer name: (layer, datatype)} of the drawing purpose, from sg13g2.lyp."""
-    if not os.path.isfile(LYP):
-        die(f"kit layer table {LYP} not found")
-    out = {}
-    for p in ET.parse(LYP).getroot().iter("properties"):
-        name, source = p.findtext("name") or "", p.findtext("source") or ""
-        m = re.fullmatch(r"(\w+)\.drawing", name.strip())
-        s = re.match(r"\s*(\d+)/(\d+)", source)
-        if m and s:
-            out[m.group(1)] = (int(s.group(1)), int(s.group(2)))
+    out = {n[:-len(".drawing")]: ld for n, ld in kitlayers.read(die).items() if n.endswith(".drawing")}
     if not os.path.isfile(LAYERS_DEF):
         die(f"kit deck layer file {LAYERS_DEF} not found")
     deck = open(LAYERS_DEF).read()

@@ -36,14 +36,14 @@ import re
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CHECK = os.path.join(ROOT, "scripts", "lef_vs_layout.py")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
-                   "tech", "sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402
+LYP = kitlayers.LYP
 # (cell, pin, LEF layer of the RECT moved)
 PINS = [("sehold_inv_x1", "A", "Metal1"), ("sehold_tgff_x1", "D", "Metal1"),
         ("sehold_sync2_tgff", "CLK", "Metal3")]
@@ -63,14 +63,7 @@ def die(msg):
 
 def kit_layers():
     """{'Metal1.drawing': (8, 0), ...} from the kit's layer table."""
-    if not os.path.isfile(LYP):
-        die(f"kit layer table {LYP} not found")
-    out = {}
-    for p in ET.parse(LYP).getroot().iter("properties"):
-        s = re.match(r"\s*(\d+)/(\d+)", p.findtext("source") or "")
-        if s:
-            out[(p.findtext("name") or "").strip()] = (int(s.group(1)), int(s.group(2)))
-    return out
+    return kitlayers.read(die)
 
 
 def find_rect(lines, cell, pin, layer):

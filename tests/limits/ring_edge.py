@@ -54,14 +54,14 @@ import re
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CHECK = os.path.join(ROOT, "scripts", "ring_check.py")
-LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
-                   "tech", "sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402
+LYP = kitlayers.LYP
 CELLS = ["sehold_inv_x1", "sehold_tgff_x1"]
 DELTA_NM = 5
 # device piece (nm): Activ PIECE_W along the rail leg, PIECE_H across it, GatPoly GATE_L
@@ -81,13 +81,7 @@ def die(msg):
 
 def kit_layers():
     """{'act': (1, 0), ...} from the kit's layer table, checked against ring_check's constants."""
-    if not os.path.isfile(LYP):
-        die(f"kit layer table {LYP} not found")
-    names = {}
-    for p in ET.parse(LYP).getroot().iter("properties"):
-        s = re.match(r"\s*(\d+)/(\d+)", p.findtext("source") or "")
-        if s:
-            names[(p.findtext("name") or "").strip()] = (int(s.group(1)), int(s.group(2)))
+    names = kitlayers.read(die)
     src = open(CHECK).read()
     out = {}
     for k, (lyp_name, const) in LAYERS.items():

@@ -40,7 +40,6 @@ import re
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 
 import klayout.db as db
 
@@ -48,7 +47,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 CHECK = os.path.join(ROOT, "scripts", "xor_kit.py")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_GDS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-LYP = os.path.join(KIT, "libs.tech", "klayout", "tech", "sg13g2.lyp")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402
+LYP = kitlayers.LYP
 NAME = "sehold_fake_inv"
 DELTA_NM = 5
 BIG_SHIFT = (1235, -2460)
@@ -62,13 +63,7 @@ def die(msg):
 
 def kit_layers():
     """{'Activ': (1, 0), ..., 'prBoundary': (189, 4)} from the kit's table, checked against xor_kit."""
-    if not os.path.isfile(LYP):
-        die(f"kit layer table {LYP} not found")
-    names = {}
-    for p in ET.parse(LYP).getroot().iter("properties"):
-        s = re.match(r"\s*(\d+)/(\d+)", p.findtext("source") or "")
-        if s:
-            names[(p.findtext("name") or "").strip()] = (int(s.group(1)), int(s.group(2)))
+    names = kitlayers.read(die)
     out = {n: names.get(f"{n}.drawing") for n in XLAYERS}
     out["prBoundary"] = names.get("prBoundary.boundary")
     if None in out.values():
