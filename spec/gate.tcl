@@ -11,7 +11,9 @@
 #       this repository whatever the list holds: once with the project's own
 #       goals and reports, once with a planted "not measured" goal and once
 #       with a planted goal 1 % past its limit (both refused whatever the
-#       project's list holds), once without TAG. This repository's tags are
+#       project's list holds), once without TAG; then with every goal met
+#       (a figure exactly at its goal) it refuses until the lists are
+#       committed in the clone and then tags there. This repository's tags are
 #       compared before and after.
 set repo [file normalize [file join [file dirname [info script]] ..]]
 cd $repo
@@ -121,6 +123,18 @@ release {
     lassign [run make -C $C --no-print-directory release] rc out
     check "no TAG: refused" [expr {$rc != 0 && [string match "*no tag given*" $out]}] $out
     check "no tag created in the clone" [expr {[exec git -C $C tag -l] eq ""}]
+    # 5. every goal met (a planted figure exactly at its limit): refused while
+    # the regenerated lists are not committed, then tagged once they are
+    wfile $C/spec/goals.tcl "goal planted_met {what \"a figure exactly at its goal\" report reports/planted.md keys {cell x} column {delay (ps)} unit ps op <= limit 101}\n"
+    lassign [run make -C $C --no-print-directory release TAG=gate-release-met] rc out
+    check "all met, lists not committed: refused" [expr {$rc != 0 && [string match "*REFUSED*" $out]}] $out
+    check "all met, lists not committed: no tag" [expr {[exec git -C $C tag -l] eq ""}] [exec git -C $C tag -l]
+    lassign [run git -C $C add -A] rc out
+    lassign [run git -C $C -c user.name=sehold-gate -c user.email=gate@localhost commit -q -m "gate: every goal met"] rc out
+    check "all met: committed in the clone" [expr {$rc == 0}] $out
+    lassign [run make -C $C --no-print-directory release TAG=gate-release-met] rc out
+    check "all met, lists committed: make release tags" \
+        [expr {$rc == 0 && [exec git -C $C tag -l] eq "gate-release-met"}] "rc=$rc\n$out"
     check "this repository's tags unchanged" [expr {[lindex [run git for-each-ref refs/tags] 1] eq $tags0}]
 }
 default {

@@ -27,5 +27,5 @@ from those values, never from numbers typed in twice. Gate lines are in
 | Behavioural setup, hold, width high/low of the six flop models (`T_*` = tt 27 C Liberty; fire on elapsed < limit, compared in whole ps) | `char/check_behav_edges.tcl` with `tests/cases/lib/timing_checks_tb.v -DSEHOLD_TB_EDGES` | limit - 1 ps, at 20 absolute times each: exactly one violation of that check; zero limits forced to 0.2 ns: 199 ps | exactly the limit: silent (0 ps for a zero limit) | `limit_behav_timing_edges` |
 | Block STA: worst setup slack >= 0 and worst hold slack >= 0 (tt 27 C, SPEF, propagated clock) | `block/sta.tcl` | clock period = P - WNS - 5 ps (slack -5 ps, "setup violated"); hold uncertainty raised so hold slack is -5 ps ("hold violated"); each reported slack must be within 1 ps of the target | slack +5 ps for each | `block_pnr_drc_lvs_sta` (steps `sta_setup_just_past`, `sta_setup_just_inside`, `sta_hold_just_past`, `sta_hold_just_inside`) |
 | A goal is met (`<=`, `>=`, absolute or relative to a kit figure; `spec/goals.tcl`) | `spec/judge.tcl` | figures 1 % past their goal on the wrong side for `<=`, `>=`, relative goals; a figure missing from its report ("not measured") | figures exactly at their goal | `goals_judge_limits` |
-| No release while the unmet list holds a row | `spec/release.tcl` (`make release`) | the real list; a planted "not measured" row; a row 1 % past; no TAG: each refuses and tags nothing (temporary clone) | | `goals_release_refuses_with_rows` |
+| No release while the unmet list holds a row | `spec/release.tcl` (`make release`) | the real list; a planted "not measured" row; a row 1 % past; no TAG; every goal met but the lists not committed: each refuses and tags nothing (temporary clone) | every goal met (a figure exactly at its goal), lists committed: tags | `goals_release_refuses_with_rows` |
 | A missing kit stops every entry point with exit 2 naming the path (`tcl/kit.tcl`) | each entry point | PDK_ROOT empty folder, blank, unset | the real kit (every other gate line) | `nokit_*` |
