@@ -77,16 +77,8 @@ def run_case(name, cell, corner, pex, outdir):
     log = r.stdout + r.stderr
     with open(outdir + ".log", "w") as f:
         f.write(log)
-    res = {}
     lp = os.path.join(outdir, "ngspice.log")
-    if os.path.isfile(lp):
-        for l in open(lp):
-            m = re.match(r"^RESULT (\S+) (\S+)", l.strip())
-            if m:
-                try:
-                    res[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    pass
+    res = run_sim.results(open(lp).read()) if os.path.isfile(lp) else {}
     return r.returncode, log, res
 
 

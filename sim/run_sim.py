@@ -147,19 +147,25 @@ def rewrite_pex(src, dst, rename=None):
     return n
 
 
-def run_ngspice(deck, rundir):
-    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir,
-                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT))
-    with open(os.path.join(rundir, "ngspice.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
+def results(text):
+    """{name: value} of the "RESULT name value" lines the decks echo."""
     vals = {}
-    for l in r.stdout.splitlines():
+    for l in text.splitlines():
         m = re.match(r"^RESULT (\S+) (\S+)", l.strip())
         if m:
             try:
                 vals[m.group(1)] = float(m.group(2))
             except ValueError:
                 pass
+    return vals
+
+
+def run_ngspice(deck, rundir):
+    r = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=rundir,
+                       capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT))
+    with open(os.path.join(rundir, "ngspice.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    vals = results(r.stdout)
     errs = [l for l in (r.stdout + r.stderr).splitlines()
             if re.search(r"error|Timestep too small|failed|singular", l, re.I)]
     return vals, errs

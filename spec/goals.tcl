@@ -98,11 +98,24 @@ goal inv_x1_fo4 {
 }
 
 # ---- Synchronisers, reports/metastability.md: every corner/temperature the
-# sweep measures (META_POINTS of mk/meta.mk, listed here so that a corner the
-# report loses shows up as "not measured").
-set META_POINTS {{tt -40} {tt 27} {tt 125} {tt 150} {ss -40} {ss 150}}
-set SYNCS       {sehold_sync2_acff sehold_sync3_acff sehold_sync2_tgff sehold_sync3_tgff}
-set SYNC2       {sehold_sync2_acff sehold_sync2_tgff}
+# sweep is asked to measure (META_POINTS of mk/meta.mk, read from there, so
+# that a point the report loses shows up as "not measured"); the
+# synchronisers and their stage counts from the cell list (cells/cells.tcl:
+# "sync WIDTH STYLE STAGES").
+set ROOT [file normalize [file join [file dirname [info script]] ..]]
+proc rfile {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+if {![regexp -line {^META_POINTS\s*:=\s*(.*)$} [rfile $ROOT/mk/meta.mk] -> pts]} {
+    error "spec/goals.tcl: no META_POINTS in mk/meta.mk"
+}
+set META_POINTS [lmap p $pts { split $p _ }]
+namespace eval sehold {}
+source $ROOT/cells/cells.tcl
+set SYNCS {}; set SYNC2 {}
+dict for {c spec} $sehold::CELLS {
+    if {[lindex $spec 0] ne "sync"} continue
+    lappend SYNCS $c
+    if {[lindex $spec 3] == 2} { lappend SYNC2 $c }
+}
 proc tname {t} { string map {- m} $t }
 
 # First-stage tau <= 0.5 x sg13g2_dfrbp_1's at the same corner and temperature,
@@ -218,8 +231,11 @@ goal block_rail_check {
 }
 
 # ---- Independent re-simulation of every Liberty corner, reports/xcheck.md
-foreach lib {tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C
-             ss_1p08V_125C ss_1p08V_150C ff_1p32V_m40C} {
+# (the corners written to views/lib: LIB_CORNERS of char/common.tcl)
+if {![regexp {variable LIB_CORNERS \{([^\}]*)\}} [rfile $ROOT/char/common.tcl] -> LIB_CORNERS]} {
+    error "spec/goals.tcl: no LIB_CORNERS in char/common.tcl"
+}
+foreach lib $LIB_CORNERS {
     goal xcheck_$lib [list \
         what   "xcheck of views/lib/sehold_$lib.lib: entries that FAIL" \
         report reports/xcheck.md \
@@ -230,9 +246,12 @@ foreach lib {tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C
 }
 
 # ---- Mutation tests, reports/mutation.md
-foreach t {mut1_drc_spacing_cut mut2_lvs_only_contact_removed mut3_lvs_sim_inner_node_cut
-           mut4_lef_pin_moved mut5_liberty_checked_delay_halved mut6_ring_gap
-           mut7_sync_d_clk_swapped} {
+# (every line of tests/gate.d/mutation.list)
+set MUTATIONS {}
+foreach l [split [rfile $ROOT/tests/gate.d/mutation.list] \n] {
+    if {[regexp {^(mut\w+)\|} $l -> t]} { lappend MUTATIONS $t }
+}
+foreach t $MUTATIONS {
     goal mutation_$t [list \
         what   "mutation test $t (make mutation-report)" \
         report reports/mutation.md \

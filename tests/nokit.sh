@@ -27,18 +27,13 @@ tool=${1:-}; mode=${2:-}
 case "$mode" in empty|blank|unset) ;; *) echo "usage: bash tests/nokit.sh TOOL|all empty|blank|unset" >&2; exit 2 ;; esac
 nbad=0; nok=0
 
-# the file the message must name, relative to $PDK_ROOT/ihp-sg13g2
+# the file the message must name, relative to $PDK_ROOT/ihp-sg13g2: the first
+# kit file of the tool's entry in the one table (tcl/kit.tcl)
 want_file() {
-    case $1 in
-        build|extract)              echo libs.tech/magic/ihp-sg13g2.magicrc ;;
-        drc)                        echo libs.tech/klayout/tech/drc/run_drc.py ;;
-        lvs_klayout)                echo libs.tech/klayout/tech/lvs/run_lvs.py ;;
-        lvs_netgen)                 echo libs.tech/netgen/ihp-sg13g2_setup.tcl ;;
-        char|resim|sim|ff_bench|meta|xcheck) echo libs.tech/ngspice/.spiceinit ;;
-        block|doc_example)          echo libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef ;;
-        xor_kit)                    echo libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds ;;
-        *) return 1 ;;
-    esac
+    local kt=$1
+    case $1 in ff_bench|meta) kt=bench ;; esac
+    case " $ALL " in *" $1 "*) ;; *) return 1 ;; esac
+    PDK_ROOT=/KIT tclsh tcl/kit.tcl files "$kt" | sed -n 1p | sed 's|^/KIT/ihp-sg13g2/||'
 }
 
 # the commands of TOOL, one a line, with $T (temporary outputs) filled in
@@ -69,7 +64,13 @@ one() {  # one TOOL
     local t=$1 rel want cmd out rc d
     rel=$(want_file "$t") || { echo "FAIL unknown tool '$t' (known: $ALL)"; nbad=$((nbad+1)); return; }
     if [ "$mode" = unset ] && [ "$t" = build ]; then
-        echo "skip build unset: make supplies PDK_ROOT=/opt/pdk (Makefile), a documented default"; return
+        # make has a documented default (Makefile: PDK_ROOT ?= /opt/pdk): with
+        # PDK_ROOT unset the build must use exactly that
+        local p; p=$(env -u PDK_ROOT -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -s \
+                     --eval 'nokit-print-pdk: ; @echo $(PDK_ROOT)' nokit-print-pdk)
+        if [ "$p" = /opt/pdk ]; then echo "ok   build unset: make uses its documented default PDK_ROOT=/opt/pdk"; nok=$((nok+1))
+        else echo "FAIL build unset: make's PDK_ROOT is '$p', not the documented /opt/pdk"; nbad=$((nbad+1)); fi
+        return
     fi
     T=$(mktemp -d); d=$(mktemp -d)
     case $mode in

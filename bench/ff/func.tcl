@@ -46,10 +46,11 @@ namespace eval func {
     variable SEED 20260116
     variable RANDOM_N 32
     variable DIRECTED {0 0 1 1 1 0 0 0 1 0 1 0 1 1 0 1 0 0 1 0}
-    # corner: VDD, temperature, clock-stop length. The stop is long at the hot
-    # slow corner, where a dynamic node leaks fastest; at tt 27 C the leakage
-    # is far too small for any stop a gate can afford to flip it.
-    variable CORNERS {tt {1.2 27 20e-6} ss {1.08 125 200e-6}}
+    # corner: temperature, clock-stop length (VDD: sim::corner_vdd). The
+    # stop is long at the hot slow corner, where a dynamic node leaks fastest;
+    # at tt 27 C the leakage is far too small for any stop a gate can afford
+    # to flip it.
+    variable CORNERS {tt {27 20e-6} ss {125 200e-6}}
     variable PAUSE ;# the running corner's clock-stop length (main)
     variable RELTOL {1e-5 1e-6}
     variable PAUSED {4 5 6 7 8 9 10 11}
@@ -196,7 +197,8 @@ proc func::main {argv} {
     if {[llength $args] != 2} { sim::fail "usage: func.tcl CELL tt|ss \[--netlist FILE\] \[--expect-fail\]" }
     lassign $args cell corner
     if {![dict exists $CORNERS $corner]} { sim::fail "unknown corner '$corner' (tt or ss)" }
-    lassign [dict get $CORNERS $corner] vdd temp PAUSE
+    lassign [dict get $CORNERS $corner] temp PAUSE
+    set vdd [sim::corner_vdd $corner]
     if {$netfile ne ""} { sim::override $cell $netfile }
     # one run folder per netlist: the mutation tests check copies that share
     # the file name (<dir>/CELL.pex.spice) in parallel gate lines, so the tag

@@ -124,7 +124,7 @@ proc fflim::main {argv} {
     }
     if {![dict exists $func::CORNERS $corner]} { void "unknown corner '$corner' (func.tcl has [dict keys $func::CORNERS])" }
     if {![string is integer -strict $jobs] || $jobs < 1} { void "--jobs wants a positive integer" }
-    set vdd [lindex [dict get $func::CORNERS $corner] 0]
+    set vdd [sim::corner_vdd $corner]
     set QHI $func::QHI; set QLO $func::QLO
     set src $sim::build/spice/$cell.pex.spice
     set work $sim::build/ff/limits

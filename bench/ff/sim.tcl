@@ -10,6 +10,8 @@
 #   sim::master_pair CELL  the two nodes of the first (master) latch seen from D
 # the kit files the benches use must be there (table: tcl/kit.tcl); exit 2 names what is missing
 source [file join [file dirname [file normalize [info script]]] .. .. tcl kit.tcl]
+# netmap::lines: a SPICE file's lines with '+' continuations joined
+source [file join [file dirname [file normalize [info script]]] netmap.tcl]
 kit::require bench
 namespace eval sim {
     variable here [file dirname [file normalize [info script]]]
@@ -83,13 +85,7 @@ proc sim::netlist {cell} {
         }
         fail "no extracted netlist for cell '$cell' ($src): the cell is not built (not in cells/cells.tcl yet?)"
     }
-    set f [open $src]; set raw [read $f]; close $f
-    set lines {}
-    foreach l [split $raw \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
-        } else { lappend lines $l }
-    }
+    set lines [netmap::lines $src]
     set out {}; set ports {}; set devs {}; set insub 0; set hassub 0
     foreach l $lines {
         # Magic appends comments such as "**FLOATING"

@@ -153,6 +153,25 @@ def run_check(lef, gds, log):
     return p.returncode, p.stdout
 
 
+def judge_copy(lines, i, xy, gds, out, name, mine_re, want_fail):
+    """Write the copy with RECT i at xy, run lef_vs_layout on it; returns
+    (ok, rc, what was seen). A must-fail copy needs exit 1 and FAIL lines
+    matching mine_re only; a must-pass copy exit 0 and no FAIL line."""
+    copy = os.path.join(out, name + ".lef")
+    write_copy(lines, i, xy, copy)
+    rc, txt = run_check(copy, gds, os.path.join(out, name + ".log"))
+    if rc == 2:
+        die(f"lef_vs_layout exit 2 on {copy}: {txt.strip()[-200:]}")
+    fails = [ln for ln in txt.splitlines() if ln.startswith("FAIL ")]
+    mine = [ln for ln in fails if re.match(mine_re, ln)]
+    other = [ln for ln in fails if ln not in mine]
+    ok = bool(rc == 1 and mine and not other) if want_fail else (rc == 0 and not fails)
+    seen = (mine[0][:150] if mine else "no FAIL line for it") if rc else "passes (exit 0)"
+    if other:
+        seen += f"; other FAIL lines: {' | '.join(x[:100] for x in other[:3])}"
+    return ok, rc, seen
+
+
 def main(argv):
     args = list(argv)
     lef = os.path.join(ROOT, "views", "lef", "sehold.lef")
@@ -205,24 +224,10 @@ def main(argv):
                 n += 1
                 xy = list(rect)
                 xy[k] = b + (sign * DELTA_NM if variant == "outside" else 0)
-                name = f"{cell}.{pin}.{layer}.{edge}.{variant}"
-                copy = os.path.join(out, name + ".lef")
-                write_copy(lines, i, xy, copy)
-                rc, txt = run_check(copy, gds, os.path.join(out, name + ".log"))
-                if rc == 2:
-                    die(f"lef_vs_layout exit 2 on {copy}: {txt.strip()[-200:]}")
-                fails = [ln for ln in txt.splitlines() if ln.startswith("FAIL ")]
-                mine = [ln for ln in fails if re.match(rf"FAIL {cell} {pin} (off-shape|off-pin-shape) ", ln)]
-                other = [ln for ln in fails if ln not in mine]
                 want_fail = (variant == "outside") != invert
-                if want_fail:
-                    ok = rc == 1 and mine and not other
-                else:
-                    ok = rc == 0 and not fails
+                ok, rc, seen = judge_copy(lines, i, xy, gds, out, f"{cell}.{pin}.{layer}.{edge}.{variant}",
+                                          rf"FAIL {cell} {pin} (off-shape|off-pin-shape) ", want_fail)
                 bad += not ok
-                seen = (mine[0][:150] if mine else "no FAIL line for it") if rc else "passes (exit 0)"
-                if other:
-                    seen += f"; other FAIL lines: {' | '.join(x[:100] for x in other[:3])}"
                 print(f"{'ok  ' if ok else 'FAIL'} {cell} {pin} {layer} {edge:<6} {variant:<7} "
                       f"edge {rect[k] / 1000:.3f} -> {xy[k] / 1000:.3f} um (shape edge "
                       f"{b / 1000:.3f}, {abs(xy[k] - b)} nm outside); expected "
@@ -253,21 +258,10 @@ def main(argv):
             n += 1
             xy = list(base)
             xy[k] = b + (sign * DELTA_NM if variant == "outside" else 0)
-            name = f"{cell}.{pin}.{layer}.{edge}.pinpurpose.{variant}"
-            copy = os.path.join(out, name + ".lef")
-            write_copy(lines, i, xy, copy)
-            rc, txt = run_check(copy, gds, os.path.join(out, name + ".log"))
-            if rc == 2:
-                die(f"lef_vs_layout exit 2 on {copy}: {txt.strip()[-200:]}")
-            fails = [ln for ln in txt.splitlines() if ln.startswith("FAIL ")]
-            mine = [ln for ln in fails if ln.startswith(f"FAIL {cell} {pin} off-pin-shape ")]
-            other = [ln for ln in fails if ln not in mine]
             want_fail = (variant == "outside") != invert
-            ok = (rc == 1 and mine and not other) if want_fail else (rc == 0 and not fails)
+            ok, rc, seen = judge_copy(lines, i, xy, gds, out, f"{cell}.{pin}.{layer}.{edge}.pinpurpose.{variant}",
+                                      rf"FAIL {cell} {pin} off-pin-shape ", want_fail)
             bad += not ok
-            seen = (mine[0][:150] if mine else "no off-pin-shape line") if rc else "passes (exit 0)"
-            if other:
-                seen += f"; other FAIL lines: {' | '.join(x[:100] for x in other[:3])}"
             print(f"{'ok  ' if ok else 'FAIL'} {cell} {pin} {layer} {edge:<6} {variant:<7} RECT cut to the "
                   f"drawing strip {' '.join(f'{v / 1000:.3f}' for v in xy)}: sliver on {layer} drawing, "
                   f"{abs(xy[k] - b)} nm past the pin shape; expected {'FAIL' if want_fail else 'pass'}: "

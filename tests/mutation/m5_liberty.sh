@@ -22,12 +22,12 @@ for f in char/*.tcl; do ln -s "$REPO/$f" "$R/$f"; done
 for d in tcl cells views; do ln -s "$REPO/$d" "$R/$d"; done
 ln -s "$REPO/build/spice" "$R/build/spice"
 [ -d build/char/kit ] && { mkdir -p "$R/build/char"; ln -s "$REPO/build/char/kit" "$R/build/char/kit"; }
-# the cells checked: registered cells that the Liberty holds (a registered cell
-# missing from the Liberty is the gate's lib_* lines' finding, listed here)
+# the cells checked: every registered cell; one the Liberty does not hold is
+# a failure here (nothing is skipped)
 have=$(grep -oE '^\s*cell\s*\(\s*"?[A-Za-z0-9_]+' "$LIB" | sed -E 's/.*\(\s*"?//' | sort -u)
 use=""
 for c in $(cells); do
-    if grep -qx "$c" <<<"$have"; then use="$use $c"; else echo "skip $c: not in $LIB (yet)"; fi
+    if grep -qx "$c" <<<"$have"; then use="$use $c"; else bad "$c: registered but not in $LIB"; fi
 done
 use=${use# }
 [ -n "$use" ] || { echo "FAIL: no registered cell in $LIB"; exit 1; }
