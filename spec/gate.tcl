@@ -11,9 +11,10 @@
 #       this repository whatever the list holds: once with the project's own
 #       goals and reports, once with a planted "not measured" goal and once
 #       with a planted goal 1 % past its limit (both refused whatever the
-#       project's list holds), once without TAG; then with every goal met
-#       (a figure exactly at its goal) it refuses until the lists are
-#       committed in the clone and then tags there. This repository's tags are
+#       project's list holds), once with a planted item one piece of
+#       evidence short, once without TAG; then with every goal met (a figure
+#       exactly at its goal, an item built, an option not built) it refuses
+#       until the lists are committed in the clone and then tags there. This repository's tags are
 #       compared before and after.
 set repo [file normalize [file join [file dirname [info script]] ..]]
 cd $repo
@@ -104,12 +105,14 @@ release {
         puts "note: the project's list is empty: its refusal is not shown by case 1 (cases 2 and 3 plant rows)"
     }
 
-    # 2. a planted goal whose figure is not measured; 3. one 1 % past its limit
+    # 2. a planted goal whose figure is not measured; 3. one 1 % past its limit;
+    # an item one piece of evidence short
     file mkdir $C/reports
     wfile $C/reports/planted.md "| cell | delay (ps) |\n|---|---|\n| x | 101.0 |\n"
     set planted [dict create \
         notmeasured {goal planted_nm {what "a figure no report holds" report reports/nosuch.md keys {cell x} column {delay (ps)} op <= limit 100}} \
-        onepercent  {goal planted_past {what "a figure 1 % past its goal" report reports/planted.md keys {cell x} column {delay (ps)} unit ps op <= limit 100}}]
+        onepercent  {goal planted_past {what "a figure 1 % past its goal" report reports/planted.md keys {cell x} column {delay (ps)} unit ps op <= limit 100}} \
+        unbuilt     {item planted_unbuilt {kind cell what "a cell of the brief with one piece of its evidence missing" evidence {{gate goals_judge_limits} {built sehold_nosuch}}}}]
     dict for {name goals} $planted {
         wfile $C/spec/goals.tcl "$goals\n"
         lassign [run make -C $C --no-print-directory release TAG=gate-release-$name] rc out
@@ -125,7 +128,10 @@ release {
     check "no tag created in the clone" [expr {[exec git -C $C tag -l] eq ""}]
     # 5. every goal met (a planted figure exactly at its limit): refused while
     # the regenerated lists are not committed, then tagged once they are
-    wfile $C/spec/goals.tcl "goal planted_met {what \"a figure exactly at its goal\" report reports/planted.md keys {cell x} column {delay (ps)} unit ps op <= limit 101}\n"
+    # (with an item built, and an option not built: an option does not hold a release)
+    wfile $C/spec/goals.tcl "goal planted_met {what \"a figure exactly at its goal\" report reports/planted.md keys {cell x} column {delay (ps)} unit ps op <= limit 101}
+item planted_built {kind fault what \"a gate line\" evidence {{gate goals_judge_limits}}}
+item planted_option {kind cell option 1 what \"an option not built\" evidence {{built sehold_nosuch}}}\n"
     lassign [run make -C $C --no-print-directory release TAG=gate-release-met] rc out
     check "all met, lists not committed: refused" [expr {$rc != 0 && [string match "*REFUSED*" $out]}] $out
     check "all met, lists not committed: no tag" [expr {[exec git -C $C tag -l] eq ""}] [exec git -C $C tag -l]

@@ -1,14 +1,18 @@
 #!/usr/bin/env tclsh
 # spec/judge.tcl: judge the goals of spec/goals.tcl against the figures in the
-# reports and write the list of goals not met.
+# reports, and its items (the cells, views, reports, planted faults and CI
+# checks the brief asks for) against their evidence (spec/evidence.tcl), and
+# write the list of what is not met.
 #
 #   tclsh spec/judge.tcl [-goals spec/goals.tcl] [-root DIR]
 #                        [-unmet reports/unmet.md] [-status reports/goals.md]
 #
 #   -root    the folder the goals' report paths are relative to (default: the
 #            repository); the outputs default to the repository's reports/
-#   -unmet   every goal not met: goal, measured value, report and row
-#   -status  every goal with its status (met / NOT MET / not measured)
+#   -unmet   every goal not met (goal, measured value, report and row) and every
+#            item not built (the evidence missing); options not built below them
+#   -status  every goal with its status (met / NOT MET / not measured) and every
+#            item with its status (built / NOT BUILT / option, not built)
 #
 # Exit 0 when both lists were written (whatever they hold); exit 2 on an error
 # (a goals file that does not load, a report row that cannot be parsed, a
@@ -25,6 +29,10 @@ namespace eval judge {
     variable YEAR 3.15576e7   ;# seconds in a (Julian) year: MTBF in years
     variable NUM {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable GOALS {}         ;# list of {id dict}
+    variable ITEMS {}         ;# list of {id dict}
+    variable IKEYS {kind what evidence option note}
+    # the kinds of item, in the order the lists count them
+    variable IKINDS {cell view meta report fault ci template}
     variable KEYS {what report section keys column part unit op limit factor ref refname verdict note
                    kind cell corner temp fc fd periods}
     variable MISSING {"" - n/a}
@@ -33,27 +41,80 @@ namespace eval judge {
     variable FORMULA {MTBF = 1 / (fc fd W(tr)), W(tr) = 1/2 (T0_rise exp(-tr/tau_rise) + T0_fall exp(-tr/tau_fall))}
 }
 
+source [file join [file dirname [info script]] evidence.tcl]
+
 # ---- errors and the goals file
 proc judge::fail {msg} { return -code error -errorcode JUDGE $msg }
 
 proc judge::load_goals {file} {
-    variable GOALS; variable KEYS
-    set GOALS {}
+    variable GOALS; variable ITEMS
+    set GOALS {}; set ITEMS {}
     set ip [interp create]
     interp alias $ip goal {} judge::add_goal
+    interp alias $ip item {} judge::add_item
     if {[catch {$ip eval [list source $file]} e]} {
         interp delete $ip
         fail "goals file $file: $e"
     }
     interp delete $ip
-    if {![llength $GOALS]} { fail "goals file $file holds no goal" }
+    if {![llength $GOALS] && ![llength $ITEMS]} { fail "goals file $file holds no goal and no item" }
+}
+
+proc judge::defined {id} {
+    variable GOALS; variable ITEMS
+    foreach {gid g} [concat $GOALS $ITEMS] { if {$gid eq $id} { return 1 } }
+    return 0
+}
+
+# item ID {kind K what W evidence {{type arg ...} ...} ?option 0|1? ?note N?}
+# An item's status is judged from its evidence alone: there is no key that
+# sets it (a 'status' or 'built' key is an unknown key, an error).
+proc judge::add_item {id body} {
+    variable ITEMS; variable IKEYS; variable IKINDS
+    if {[llength $body] % 2} { fail "item $id: body is not a list of key value pairs" }
+    foreach {k v} $body {
+        if {$k ni $IKEYS} { fail "item $id: unknown key '$k' (an item's status is judged from its evidence; keys: [join $IKEYS {, }])" }
+    }
+    if {[defined $id]} { fail "item $id defined twice" }
+    set it [dict merge {option 0 note ""} $body]
+    foreach k {kind what evidence} { if {![dict exists $it $k]} { fail "item $id: no '$k'" } }
+    if {[dict get $it kind] ni $IKINDS} { fail "item $id: kind '[dict get $it kind]' ([join $IKINDS {, }])" }
+    if {[dict get $it option] ni {0 1}} { fail "item $id: option is 0 or 1" }
+    if {![llength [dict get $it evidence]]} { fail "item $id: no evidence" }
+    foreach ev [dict get $it evidence] {
+        set e [evidence::syntax $ev]
+        if {$e ne ""} { fail "item $id: $e" }
+    }
+    lappend ITEMS $id $it
+}
+
+# one item -> dict {status built|unbuilt, found N, total N, missing {reason ...}, shows}
+proc judge::judge_item {root id it} {
+    set missing {}; set found 0; set shows {}
+    foreach ev [dict get $it evidence] {
+        set r [evidence::check $root $ev]
+        if {$r eq ""} { incr found; lappend shows [evidence::describe $ev] } elseif {$r ni $missing} { lappend missing $r }
+    }
+    set total [llength [dict get $it evidence]]
+    return [dict create status [expr {$found == $total ? "built" : "unbuilt"}] found $found total $total \
+        missing $missing shows [lsort -unique $shows]]
+}
+
+proc judge::pieces {n} { expr {$n == 1 ? "1 piece" : "$n pieces"} }
+
+# the missing evidence of an item in a few lines' worth
+proc judge::missing_text {r} {
+    set m [dict get $r missing]
+    set t "not built: [dict get $r found] of [pieces [dict get $r total]] of evidence found; missing: [join [lrange $m 0 5] {; }]"
+    if {[llength $m] > 6} { append t "; and [expr {[llength $m] - 6}] more" }
+    return $t
 }
 
 proc judge::add_goal {id body} {
     variable GOALS; variable KEYS
     if {[llength $body] % 2} { fail "goal $id: body is not a list of key value pairs" }
     foreach {k v} $body { if {$k ni $KEYS} { fail "goal $id: unknown key '$k'" } }
-    foreach {gid g} $GOALS { if {$gid eq $id} { fail "goal $id defined twice" } }
+    if {[defined $id]} { fail "goal $id defined twice" }
     set g [dict merge {kind table section * part "" unit "" note "" verdict ""} $body]
     foreach k {what report op} { if {![dict exists $g $k]} { fail "goal $id: no '$k'" } }
     set op [dict get $g op]
@@ -465,28 +526,41 @@ proc judge::judge_mtbf {root id g} {
 proc judge::md {s} { string map {| \\|} $s }
 
 proc judge::run {goals root unmet status} {
-    variable GOALS; variable FORMULA; variable YEAR
+    variable GOALS; variable ITEMS; variable IKINDS; variable FORMULA; variable YEAR
     load_goals $goals
     set res {}
     foreach {id g} $GOALS {
         if {[dict get $g kind] eq "mtbf"} { set r [judge_mtbf $root $id $g] } else { set r [judge_table $root $id $g] }
         lappend res $id $g $r
     }
+    set ires {}
+    foreach {id it} $ITEMS { lappend ires $id $it [judge_item $root $id $it] }
     set n 0; set nmet 0; set nun 0; set nnm 0; set flines {}
     foreach {id g r} $res {
         incr n
         switch [dict get $r status] { met { incr nmet } unmet { incr nun } nm { incr nnm } }
         if {[dict exists $r fcite]} { lappend flines [dict get $r fcite] }
     }
-    set summary "[expr {$nun + $nnm}] of $n goals not met ($nnm of them not measured); $nmet met."
+    # items: required ones by kind, options apart
+    set ni 0; set nbuilt 0; set nopt 0; set noptun 0; set bykind {}
+    foreach {id it r} $ires {
+        if {[dict get $it option]} { incr nopt; if {[dict get $r status] ne "built"} { incr noptun }; continue }
+        incr ni
+        if {[dict get $r status] eq "built"} { incr nbuilt } else { dict incr bykind [dict get $it kind] }
+    }
+    set nib [expr {$ni - $nbuilt}]
+    set summary [list "- Figures: [expr {$nun + $nnm}] of $n not met ($nnm of them not measured); $nmet met."]
+    set kinds [join [lmap k $IKINDS {expr {[dict exists $bykind $k] ? "$k [dict get $bykind $k]" : [continue]}}] ", "]
+    lappend summary "- Items of the brief (cells, views, reports, planted faults, CI checks): $nib of $ni not built[expr {$nib ? " ($kinds)" : ""}]; $nbuilt built."
+    if {$nopt} { lappend summary "- Options of the brief: $noptun of $nopt not built (listed last: an option does not hold a release)." }
     set formula {}
     if {[llength $flines]} {
         set formula [list "" "MTBF rows use the report's own formula ([join [lsort -unique $flines] {, }]): $FORMULA, with tr = periods / fc; years of $YEAR s."]
     }
     # unmet
-    set L [list "# Goals not met" "" \
-        "Generated by `make unmet` (spec/judge.tcl judges the goals of spec/goals.tcl on the figures in the reports). Do not edit: rerun to refresh. Every goal, met or not: reports/goals.md." "" \
-        $summary ""]
+    set L [list "# Not met: figures below their goals, items of the brief not built" "" \
+        "Generated by `make unmet` (spec/judge.tcl judges the goals of spec/goals.tcl on the figures in the reports, and its items on their evidence: spec/evidence.tcl). Do not edit: rerun to refresh. Every goal and item, met or not: reports/goals.md." "" \
+        {*}$summary "" "## Figures not met" ""]
     set rows {}
     set notes {}
     foreach {id g r} $res {
@@ -501,22 +575,52 @@ proc judge::run {goals root unmet status} {
     } else {
         lappend L "None: every goal is met."
     }
+    lappend L "" "## Items not built" ""
+    set irows {}; set orows {}
+    foreach {id it r} $ires {
+        if {[dict get $r status] eq "built"} continue
+        if {[dict get $it note] ne ""} { lappend notes "- $id: [dict get $it note]" }
+        if {[dict get $it option]} {
+            lappend orows "- $id ([dict get $it kind]): [dict get $it what]. [missing_text $r]"
+        } else {
+            lappend irows "| $id | [dict get $it kind] | [md [dict get $it what]] | [md [missing_text $r]] |"
+        }
+    }
+    if {[llength $irows]} {
+        lappend L "| id | kind | what | evidence |" "|---|---|---|---|" {*}$irows
+    } else {
+        lappend L [expr {$ni ? "None: every item is built." : "No item is declared."}]
+    }
+    if {[llength $orows]} { lappend L "" "## Options not built (they do not hold a release)" "" {*}$orows }
     if {[llength $notes]} { lappend L "" "Notes:" "" {*}$notes }
     lappend L {*}$formula
     write $unmet $L
     # status
-    set S [list "# Goals: status of every goal" "" \
-        "Generated by `make unmet` (spec/judge.tcl, spec/goals.tcl). Do not edit: rerun to refresh. The goals not met alone: reports/unmet.md." "" \
-        $summary "" \
+    set S [list "# Goals and items: the status of each" "" \
+        "Generated by `make unmet` (spec/judge.tcl, spec/goals.tcl, spec/evidence.tcl). Do not edit: rerun to refresh. What is not met alone: reports/unmet.md." "" \
+        {*}$summary "" "## Figures" "" \
         "| status | id | what | goal | measured | from (report:line (row), column) |" "|---|---|---|---|---|---|"]
     foreach {id g r} $res {
         set st [dict get {met met unmet "NOT MET" nm "not measured"} [dict get $r status]]
         lappend S "| $st | $id | [md [dict get $g what]] | [md [dict get $r goal]] | [md [dict get $r measured]] | [md [dict get $r from]] |"
     }
+    if {[llength $ires]} {
+        lappend S "" "## Items of the brief" "" "| status | id | kind | what | evidence |" "|---|---|---|---|---|"
+        foreach {id it r} $ires {
+            if {[dict get $r status] eq "built"} {
+                set st built
+                set ev "[expr {[dict get $r total] == 1 ? "its" : "all"}] [pieces [dict get $r total]] found: [join [dict get $r shows] {, }]"
+            } else {
+                set st [expr {[dict get $it option] ? "option, not built" : "NOT BUILT"}]
+                set ev [missing_text $r]
+            }
+            lappend S "| $st | $id | [dict get $it kind] | [md [dict get $it what]] | [md $ev] |"
+        }
+    }
     if {[llength $notes]} { lappend S "" "Notes:" "" {*}$notes }
     lappend S {*}$formula
     write $status $S
-    return [expr {$nun + $nnm}]
+    return [expr {$nun + $nnm + $nib}]
 }
 
 proc judge::write {path lines} {
@@ -547,6 +651,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "judge: ERROR $e"
         exit 2
     }
-    puts "judge: $n goal(s) not met: [dict get $opt -unmet]"
+    puts "judge: $n goal(s) or item(s) not met: [dict get $opt -unmet]"
     exit 0
 }

@@ -6,7 +6,10 @@
 # (exit 1, printing the rows) while the list holds a row. With an empty list
 # it also refuses unless the regenerated lists are the committed ones (a tag
 # must point at a commit whose list is current); otherwise it tags HEAD
-# (git tag TAG). Nothing here can be switched off: there is no option.
+# (git tag TAG). Nothing here can be switched off: there is no option. The
+# rows are every table row of the list: figures not met and items of the brief
+# not built; the brief's options not built are listed below the tables, as
+# text, and do not hold a release.
 set repo [file normalize [file join [file dirname [info script]] ..]]
 cd $repo
 
@@ -37,9 +40,9 @@ foreach l $lines {
     set intab 0
 }
 if {[llength $rows]} {
-    puts "release: reports/unmet.md holds [llength $rows] goal(s) not met:"
+    puts "release: reports/unmet.md holds [llength $rows] goal(s) not met or item(s) not built:"
     foreach r $rows { puts $r }
-    refuse "$tag not created: [llength $rows] goal(s) not met (reports/unmet.md)"
+    refuse "$tag not created: [llength $rows] goal(s) not met or item(s) not built (reports/unmet.md)"
 }
 
 # an empty list: it must be the committed one

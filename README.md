@@ -19,8 +19,9 @@ the brief names was not served here the nearest one is noted below.
 
 ### Goals, release and CI
 
-    make unmet            # reports/unmet.md: every goal of spec/goals.tcl not met (and
-                          # reports/goals.md: every goal with its status), printed
+    make unmet            # reports/unmet.md: every goal of spec/goals.tcl not met and every
+                          # item of the brief not built (reports/goals.md: every goal and
+                          # item with its status), printed
     make release TAG=vX   # regenerates the list; refuses (exit 1, printing its rows) while
                           # it holds a row; else tags HEAD (git tag)
 
@@ -29,6 +30,26 @@ or relative to a kit cell's figure in the same report) and the report, row
 and column it is measured in; `spec/judge.tcl` reads the figures from the
 reports (a figure it cannot find is "not measured", a row it cannot parse an
 error). Neither target simulates anything: rerun the report targets first.
+
+The spec also declares every **item** the brief asks to exist, each with the
+evidence that proves it built (`item ID {kind .. what .. evidence {..}}`; the
+evidence types in `spec/evidence.tcl`): every cell (Release 1 from
+`cells/cells.tcl`, and the reset synchronisers, reset filter, DICE-ACFF flop
+and sync2 still to come, with their pins, kind and site height), its views
+(Liberty at every corner with the entries of its kind, Verilog with specify,
+datasheet), metastability rows of every synchroniser, the reports (power
+versus activity, critical charge, shmoo maps, spacing, the mixed block), the
+planted faults CI must catch, the double-height SITE, the spacing rule and the
+CI check that the committed Liberty is current. The evidence is what a user
+would look for: the cell in `cells/cells.tcl`, `cdl/`, `views/lef/sehold.lef`
+(pins, site height), every `views/lib` file; gate lines of its own in
+`tests/gate.d/` (both LVS flows, function at tt and ss; a planted fault's line
+must carry `--expect-fail`/`--expect-mismatch`); the block's design; a report
+that names the make target that wrote it and holds the rows asked for. An
+item is built only when every piece holds: no key can set its status. Every
+item not built is a row of `reports/unmet.md` naming the evidence missing,
+counted by kind above the tables; the brief's options (BCDMR-ACFF, MTBF in
+the Liberty) are listed below them and do not hold a release.
 
 `.ci/run` stands on its own: `apt-get update`, then `apt-get install -y
 --no-upgrade make git tcl python3 bash coreutils findutils grep sed mawk
@@ -54,7 +75,7 @@ alone.
 | `views/verilog/sehold.v` | functional models with specify blocks |
 | `scripts/` | checks (DRC, LVS, XOR, LEF-vs-layout, rings), usable by hand on any file |
 | `tests/gate.sh`, `tests/gate.d/*.list` | the gate: one check per line |
-| `spec/` | `goals.tcl` (the goals), `judge.tcl` (`make unmet`), `release.tcl` (`make release`), their gate checks |
+| `spec/` | `goals.tcl` (the goals and the brief's items), `judge.tcl` (`make unmet`), `evidence.tcl` (what proves an item built), `release.tcl` (`make release`), their gate checks (`selftest.tcl`, `itemtest.tcl`, `gate.tcl`) |
 | `docs/` | `template.md` (the template and why), other notes |
 | `reports/` | short generated reports, each naming the make target that made it |
 

@@ -27,5 +27,6 @@ from those values, never from numbers typed in twice. Gate lines are in
 | Behavioural setup, hold, width high/low of the six flop models (`T_*` = tt 27 C Liberty; fire on elapsed < limit, compared in whole ps) | `char/check_behav_edges.tcl` with `tests/cases/lib/timing_checks_tb.v -DSEHOLD_TB_EDGES` | limit - 1 ps, at 20 absolute times each: exactly one violation of that check; zero limits forced to 0.2 ns: 199 ps | exactly the limit: silent (0 ps for a zero limit) | `limit_behav_timing_edges` |
 | Block STA: worst setup slack >= 0 and worst hold slack >= 0 (tt 27 C, SPEF, propagated clock) | `block/sta.tcl` | clock period = P - WNS - 5 ps (slack -5 ps, "setup violated"); hold uncertainty raised so hold slack is -5 ps ("hold violated"); each reported slack must be within 1 ps of the target | slack +5 ps for each | `block_pnr_drc_lvs_sta` (steps `sta_setup_just_past`, `sta_setup_just_inside`, `sta_hold_just_past`, `sta_hold_just_inside`) |
 | A goal is met (`<=`, `>=`, absolute or relative to a kit figure; `spec/goals.tcl`) | `spec/judge.tcl` | figures 1 % past their goal on the wrong side for `<=`, `>=`, relative goals; a figure missing from its report ("not measured") | figures exactly at their goal | `goals_judge_limits` |
-| No release while the unmet list holds a row | `spec/release.tcl` (`make release`) | the real list; a planted "not measured" row; a row 1 % past; no TAG; every goal met but the lists not committed: each refuses and tags nothing (temporary clone) | every goal met (a figure exactly at its goal), lists committed: tags | `goals_release_refuses_with_rows` |
+| An item of the brief is built when every piece of its evidence holds (`spec/goals.tcl` items, `spec/evidence.tcl`) | `spec/judge.tcl` | on copies of the repository with a throw-away cell (a renamed sehold_tgff_x1) and the evidence of items still to come, one piece short at a time: absent from the build list, CDL absent or one pin short, LEF macro absent, a pin renamed, on the 5.04 um SITE where 10.08 is declared, SIZE not 10.08 high, absent from every Liberty file, from one corner, its hold arc renamed, no Verilog module, no specify block, no datasheet, a wrong datasheet heading, a gate line renamed, naming another cell, commented out, no block instance, the SITE 10.04 um high, a report not saying its make target, the target missing, one report row with "-", a fault line without `--expect-fail`: each NOT BUILT naming that piece, the item beside it still built; claims without evidence (a `status built` key: refused; the build list alone, commented-out gate lines, a datasheet alone): NOT BUILT | the full evidence: built; the double-height macro on the 10.08 um SITE: built; the plain copy judged exactly as the repository | `goals_items_limits` |
+| No release while the unmet list holds a row | `spec/release.tcl` (`make release`) | the real list; a planted "not measured" row; a row 1 % past; an item one piece of evidence short; no TAG; every goal met but the lists not committed: each refuses and tags nothing (temporary clone) | every goal met (a figure exactly at its goal, an item built, an option not built), lists committed: tags | `goals_release_refuses_with_rows` |
 | A missing kit stops every entry point with exit 2 naming the path (`tcl/kit.tcl`) | each entry point | PDK_ROOT empty folder, blank, unset | the real kit (every other gate line) | `nokit_*` |
