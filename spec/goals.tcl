@@ -278,8 +278,9 @@ foreach t $MUTATIONS {
 # double-height on a SITE of their own.
 set H1 5.04
 set H2 10.08
-# The users' temperatures (the brief: -40 C to 150 C), at tt, for per-temperature reports
-set TEMPS {-40 27 125 150}
+# The temperatures of per-temperature reports: those the metastability sweep
+# runs at tt (META_POINTS of mk/meta.mk: the users' -40 C to 150 C)
+set TEMPS [lmap pt $META_POINTS { expr {[lindex $pt 0] eq "tt" ? [lindex $pt 1] : [continue]} }]
 
 # What a cell of each kind must show: its pins (named by the brief and its
 # issues), the Liberty content that makes it that kind of cell (regexps on its

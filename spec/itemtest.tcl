@@ -27,16 +27,7 @@ set W [file normalize [file join $base itemtest.[pid]]]
 file delete -force $W
 file mkdir $W
 
-set npass 0; set nfail 0
-proc check {name ok {detail ""}} {
-    global npass nfail
-    if {$ok} { incr npass; puts "ok   $name" } else { incr nfail; puts "FAIL $name $detail" }
-}
-proc rfile {path} { set f [open $path r]; fconfigure $f -encoding utf-8; set t [read $f]; close $f; return $t }
-proc wfile {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]; fconfigure $f -encoding utf-8 -translation lf; puts -nonewline $f $text; close $f
-}
+source [file join $repo spec testlib.tcl]
 # replace the one occurrence of OLD in FILE by NEW; a missing anchor is a failure of the test itself
 proc edit {file old new} {
     set t [rfile $file]
@@ -91,7 +82,6 @@ proc case {name} {
 # ---- the throw-away cell's evidence, a renamed copy of sehold_tgff_x1 in every view
 set TC sehold_gatecell
 set REF sehold_tgff_x1
-set PINS {D CLK Q VDD VSS}
 # the brace-matched group that starts at index I of T
 proc group {t i} {
     set n 0

@@ -23,17 +23,7 @@ file mkdir $W
 set JUDGE [file join $repo spec judge.tcl]
 set YEAR 3.15576e7
 
-proc wfile {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]; fconfigure $f -encoding utf-8 -translation lf; puts -nonewline $f $text; close $f
-}
-proc rfile {path} { set f [open $path r]; fconfigure $f -encoding utf-8; set t [read $f]; close $f; return $t }
-
-set npass 0; set nfail 0
-proc check {name ok {detail ""}} {
-    global npass nfail
-    if {$ok} { incr npass; puts "ok   $name" } else { incr nfail; puts "FAIL $name $detail" }
-}
+source [file join $repo spec testlib.tcl]
 
 # run the judge on GOALS (text) with the fixture folder as root
 # -> {rc output status-dict unmet-text}

@@ -75,7 +75,7 @@ alone.
 | `views/verilog/sehold.v` | functional models with specify blocks |
 | `scripts/` | checks (DRC, LVS, XOR, LEF-vs-layout, rings), usable by hand on any file |
 | `tests/gate.sh`, `tests/gate.d/*.list` | the gate: one check per line |
-| `spec/` | `goals.tcl` (the goals and the brief's items), `judge.tcl` (`make unmet`), `evidence.tcl` (what proves an item built), `release.tcl` (`make release`), their gate checks (`selftest.tcl`, `itemtest.tcl`, `gate.tcl`) |
+| `spec/` | `goals.tcl` (the goals and the brief's items), `judge.tcl` (`make unmet`), `evidence.tcl` (what proves an item built), `release.tcl` (`make release`), their gate checks (`selftest.tcl`, `itemtest.tcl` with `testlib.tcl`, `gate.tcl`) |
 | `docs/` | `template.md` (the template and why), other notes |
 | `reports/` | short generated reports, each naming the make target that made it |
 
