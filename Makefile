@@ -6,14 +6,24 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 KPY     := /opt/eda/bin/python
 B       := build
-CELLS   := $(shell tclsh tcl/list_cells.tcl)
-SRC     := tcl/template.tcl tcl/build.tcl tcl/route.tcl $(wildcard cells/*.tcl)
+# cell lists come from the manifest (cells/cells.tcl): $(call manifest,OPTIONS)
+# is `tclsh tcl/manifest.tcl list OPTIONS` (-kind K,K  -bench B  -kit  -all)
+manifest = $(shell tclsh tcl/manifest.tcl list $(1))
+, := ,
+CELLS   := $(call manifest,)
+KIT_CELLS := $(call manifest,-kit)
+SRC     := tcl/template.tcl tcl/extract.tcl tcl/build.tcl tcl/route.tcl $(wildcard cells/*.tcl)
 export PDK_ROOT
 
 .PHONY: all cells lef test clean
 .DELETE_ON_ERROR:
 
-all: cells $(B)/gds/sehold.gds lef cdl
+all: cells $(B)/gds/sehold.gds lef cdl $(B)/manifest.json
+
+# the manifest for the Python side (scripts/manifest.py)
+$(B)/manifest.json: cells/cells.tcl tcl/manifest.tcl
+	@mkdir -p $(B)
+	tclsh tcl/manifest.tcl json $@
 
 cells: $(CELLS:%=$(B)/stamp/%.stamp) $(CELLS:%=$(B)/gds/%.gds)
 

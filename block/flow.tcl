@@ -12,6 +12,8 @@
 # Writes into SEHOLD_OUT: <top>.def <top>.odb <top>.cdl <top>.spef <top>.v
 # flow.rpt (numbers for the report) and drt.rpt (router violations).
 # Any failed step stops with an error naming it.
+# what each cell is: the manifest (cells/cells.tcl)
+source [file join [file dirname [file normalize [info script]]] .. tcl manifest.tcl]
 proc need {var} {
     if {![info exists ::env($var)] || $::env($var) eq ""} {
         puts stderr "flow.tcl: environment variable $var is not set"; exit 1
@@ -97,7 +99,7 @@ estimate_parasitics -placement
 report_checks -path_delay min_max -format full_clock_expanded
 
 stage "fill"
-filler_placement {sehold_fill_4 sehold_fill_2 sehold_fill_1}
+filler_placement [lreverse [manifest::cells -kind fill]]
 global_connect
 if {[catch {check_placement -verbose} msg]} { bail "check_placement after fill: $msg" }
 
@@ -119,9 +121,11 @@ stage "write"
 write_def $out/$top.def.tmp
 write_db $out/$top.odb.tmp
 # Netlist for STA: physical-only cells (fill, tap) have no timing view.
+# physical-only cells: the fill and tap cells of the manifest
+set PHYS [manifest::cells -kind fill,tap]
 set phys {}
 foreach lib [[ord::get_db] getLibs] {
-    foreach m [$lib getMasters] { if {[regexp {_(fill|tap)} [$m getName]]} { lappend phys [$m getName] } }
+    foreach m [$lib getMasters] { if {[$m getName] in $PHYS} { lappend phys [$m getName] } }
 }
 write_verilog -remove_cells $phys $out/$top.v.tmp
 write_cdl -masters $::env(SEHOLD_CDL) $out/$top.cdl.tmp
@@ -142,7 +146,7 @@ foreach inst [$block getInsts] {
     set m [$inst getMaster]
     set a [expr {[$m getWidth] * [$m getHeight] / double($dbu*$dbu)}]
     dict incr counts [$m getName]
-    if {[regexp {fill|tap} [$m getName]]} { set a_phys [expr {$a_phys + $a}] } else { incr n_std; set a_std [expr {$a_std + $a}] }
+    if {[$m getName] in $PHYS} { set a_phys [expr {$a_phys + $a}] } else { incr n_std; set a_std [expr {$a_std + $a}] }
 }
 set core_a [expr {[$core dx] * [$core dy] / double($dbu*$dbu)}]
 report_wire_length -net * -detailed_route -file $out/wirelength.csv

@@ -15,7 +15,9 @@ TOP=cdc_bank
 NCH=40
 OUT=build/block/$TOP
 LIB_REAL=views/lib/sehold_tt_1p20V_27C.lib
-FLOPS="sehold_acff_x1 sehold_tgff_x1 sehold_sync2_acff sehold_sync3_acff sehold_sync2_tgff sehold_sync3_tgff"
+# the flops of the block and the cells without timing: from the manifest (cells/cells.tcl)
+FLOPS=$(tclsh tcl/manifest.tcl list -bench block | xargs)
+UNTIMED=" $(tclsh tcl/manifest.tcl list -kind fill,tap | xargs) "
 TECH_LEF=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LEFS="$TECH_LEF views/lef/sehold_tech.lef views/lef/sehold.lef"
 DRC_MP=${BLOCK_DRC_MP:-2}
@@ -49,7 +51,7 @@ inputs() {
     # arcs and are not judged here; sta.tcl still needs a Liberty cell for
     # every instance of its netlist)
     for m in $macros; do
-        case $m in *_fill_*|*_tap) continue;; esac
+        case $UNTIMED in *" $m "*) continue;; esac
         grep -q "cell *( *\"\?$m\"\? *)" "$LIB" || { echo "no Liberty cell for $m in $LIB"; bad=1; }
     done
     [ $bad = 0 ] || return 1

@@ -20,6 +20,9 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
+import manifest  # noqa: E402  (the cell manifest: which cells are inverters and buffers)
+
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech")
 
 
@@ -93,7 +96,9 @@ def lvs(gds, top, netlist, run_dir):
 
 def lvs_mutate(src, dst):
     lines = open(src).read().split("\n")
-    xs = [i for i, l in enumerate(lines) if re.match(r"^X\S+ \S+ \S+ VDD VSS sehold_(inv|buf)", l)]
+    comb = manifest.cells(kind="comb")
+    inst = [re.match(r"^X\S+ \S+ \S+ VDD VSS (\S+)", l) for l in lines]
+    xs = [i for i, m in enumerate(inst) if m and m.group(1) in comb]
     if len(xs) < 2:
         sys.exit("signoff lvs-mutate: fewer than two inv/buf instances in %s" % src)
     a, b = lines[xs[0]].split(), lines[xs[1]].split()

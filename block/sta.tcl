@@ -8,6 +8,8 @@
 # skipped with a warning. The report carries the slacks rounded to 1 ps
 # (*_wns_ns) and unrounded (*_wns_full_ns, 1 fs) for the limit cases.
 proc fail {msg} { puts stderr "sta.tcl: FAIL: $msg"; exit 1 }
+# what each cell is: the manifest (cells/cells.tcl)
+source [file join [file dirname [file normalize [info script]]] .. tcl manifest.tcl]
 foreach v {SEHOLD_LIB SEHOLD_TOP SEHOLD_NETLIST SEHOLD_SDC SEHOLD_SPEF SEHOLD_STA_RPT} {
     if {![info exists ::env($v)] || $::env($v) eq ""} { fail "environment variable $v not set" }
 }
@@ -44,7 +46,7 @@ foreach line [split $uout \n] {
     set ok 0
     if {$pin ne ""} {
         set cell [get_property [get_cells -of_objects $pin] ref_name]
-        if {[string match sehold_sync* $cell] && [get_property $pin lib_pin_name] eq "D"} { set ok 1 }
+        if {[manifest::has $cell] && [manifest::get $cell kind] eq "sync" && [get_property $pin lib_pin_name] eq [manifest::pin $cell data]} { set ok 1 }
     }
     if {!$ok} { lappend bad_ue $p }
 }

@@ -1,7 +1,8 @@
 # Gate check: the behavioural timing checks of every registered flop and
 # synchroniser model in views/verilog/sehold.v (compiled with
-# -DSEHOLD_BEHAV_CHECKS; Icarus ignores the specify block's $setup/$hold/
-# $width) fire on a violation and stay silent on a clean run.
+# -DSEHOLD_BEHAV_CHECKS: the checks of sehold_checks.vh; Icarus ignores the
+# specify block's $setup/$hold/$width) fire on a violation and stay silent on
+# a clean run.
 #
 #   tclsh char/check_behav.tcl [-verilog FILE] [-cells "a b"]
 #
@@ -16,6 +17,7 @@
 #   violation, known again after recovery), and TBDONE printed.
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
+source [file join $here .. tcl icarus.tcl]
 
 namespace eval behav {
     # limit (ns) forced onto a check whose real limit is 0
@@ -27,13 +29,12 @@ namespace eval behav {
 proc behav::run {vf cell lat work tag force} {
     variable FORCE
     set tb $::char::root/tests/cases/lib/timing_checks_tb.v
-    set vvp $work/$cell.$tag.vvp
-    set defs [list -DSEHOLD_BEHAV_CHECKS -DCELL=$cell -DLAT=$lat]
-    foreach k $force { lappend defs -DFORCE_[string toupper $k]=$FORCE }
-    if {[catch {exec iverilog -g2012 {*}$defs -o $vvp -s tb $tb $vf 2>@1} msg]} {
-        return [list [list "iverilog failed: $msg"] {}]
+    set defs [list SEHOLD_BEHAV_CHECKS CELL=$cell LAT=$lat]
+    foreach k $force { lappend defs FORCE_[string toupper $k]=$FORCE }
+    # the includes of the model's own folder first (a copy given by -verilog)
+    if {[catch {icarus::run $work/$cell.$tag tb [list $tb $vf] -defines $defs -incdirs [list [file dirname $vf]]} out]} {
+        return [list [list $out] {}]
     }
-    if {[catch {exec vvp -n $vvp 2>@1} out]} { return [list [list "vvp failed: $out"] {}] }
     set f [open $work/$cell.$tag.log w]; puts $f $out; close $f
     set errs {}; set nolimit {}
     set phase {}
@@ -88,7 +89,7 @@ proc behav::main {argv} {
     if {![file exists $vf]} { char::fail "-verilog: $vf not found" }
     set cells [dict get $opt -cells]
     if {$cells eq {}} {
-        foreach c [split [string trim [exec tclsh $::char::root/tcl/list_cells.tcl]] \n] {
+        foreach c [split [string trim [exec tclsh $::char::root/tcl/manifest.tcl list]] \n] {
             if {[dict get [char::describe $c] kind] eq "flop"} { lappend cells $c }
         }
     }

@@ -1,5 +1,6 @@
 # Just past every limit (issue 12): the flop models' behavioural setup, hold
-# and width checks (views/verilog/sehold.v, -DSEHOLD_BEHAV_CHECKS) judged at
+# and width checks (views/verilog/sehold.v, -DSEHOLD_BEHAV_CHECKS: the checks
+# of sehold_checks.vh, the limits of sehold_specify.vh) judged at
 # their limits. Sibling of char/check_behav.tcl, whose phases put the D edge
 # at 0.5 x and 1.5 x each limit; this one puts it 1 ps inside and exactly on it.
 #
@@ -27,6 +28,7 @@
 # wrong outcome, 2 a tool error.
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
+source [file join $here .. tcl icarus.tcl]
 
 namespace eval edges {
     variable FORCE 0.2
@@ -36,10 +38,17 @@ namespace eval edges {
     variable PARAM {setup T_SETUP hold T_HOLD width_hi T_WIDTH_HI width_lo T_WIDTH_LO}
 }
 
-# The comparison operator of each check in module CELL of the model source.
-proc edges::operators {text cell} {
+# The comparison operator of each check in module CELL of the model source
+# (its includes read from DIRS, the first that holds them, as Icarus does).
+proc edges::operators {text cell dirs} {
     variable REF; variable PARAM
     if {![regexp "module $cell \\(.*?\nendmodule" $text body]} { char::fail "module $cell not in the model" }
+    foreach {inc name} [regexp -all -inline {`include\s+"([^"]+)"} $body] {
+        set p {}
+        foreach d $dirs { if {[file exists $d/$name]} { set p $d/$name; break } }
+        if {$p eq {}} { char::fail "$cell: include file $name not found in $dirs" }
+        set f [open $p]; set body [string map [list $inc [read $f]] $body]; close $f
+    }
     set ops {}
     foreach k [dict keys $PARAM] {
         # a plain real comparison, or lt_ps(elapsed, limit): both in whole ps
@@ -60,13 +69,11 @@ proc edges::operators {text cell} {
 proc edges::run {vf cell lat reps work tag force} {
     variable FORCE
     set tb $::char::root/tests/cases/lib/timing_checks_tb.v
-    set vvp $work/$cell.$tag.vvp
-    set defs [list -DSEHOLD_BEHAV_CHECKS -DSEHOLD_TB_EDGES -DREPS=$reps -DCELL=$cell -DLAT=$lat]
-    foreach k $force { lappend defs -DFORCE_[string toupper $k]=$FORCE }
-    if {[catch {exec iverilog -g2012 {*}$defs -o $vvp -s tb $tb $vf 2>@1} msg]} {
-        puts "edges: iverilog failed for $cell: $msg"; exit 2
+    set defs [list SEHOLD_BEHAV_CHECKS SEHOLD_TB_EDGES REPS=$reps CELL=$cell LAT=$lat]
+    foreach k $force { lappend defs FORCE_[string toupper $k]=$FORCE }
+    if {[catch {icarus::run $work/$cell.$tag tb [list $tb $vf] -defines $defs -incdirs [list [file dirname $vf]]} out]} {
+        puts "edges: $cell: $out"; exit 2
     }
-    if {[catch {exec vvp -n $vvp 2>@1} out]} { puts "edges: vvp failed for $cell: $out"; exit 2 }
     set f [open $work/$cell.$tag.log w]; puts $f $out; close $f
     set r [dict create errs {} nolimit {} phases {} limits {} done 0 tbfail {}]
     set phase {}
@@ -149,7 +156,7 @@ proc edges::main {argv} {
     set reps [dict get $opt -reps]; set invert [expr {[dict get $opt -invert] ? 1 : 0}]
     set cells [dict get $opt -cells]
     if {$cells eq {}} {
-        foreach c [split [string trim [exec tclsh $::char::root/tcl/list_cells.tcl]] \n] {
+        foreach c [split [string trim [exec tclsh $::char::root/tcl/manifest.tcl list]] \n] {
             if {[dict get [char::describe $c] kind] eq "flop"} { lappend cells $c }
         }
     }
@@ -161,7 +168,7 @@ proc edges::main {argv} {
     set t0 [clock milliseconds]
     foreach cell $cells {
         set lat [dict get [char::describe $cell] latency]
-        set ops [operators $text $cell]
+        set ops [operators $text $cell [list [file dirname $vf] $::icarus::INCDIR]]
         set r [run $vf $cell $lat $reps $work real {}]
         set nolimit [dict get $r nolimit]
         puts "     $cell (latency $lat): limits [dict get $r limits] ps; the model fires on [join [lmap k $CHECKS {format "%s: %s" $k [dict get $ops $k]}] {, }]"

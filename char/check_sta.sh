@@ -5,7 +5,7 @@
 # LIBDIR=dir checks the Liberty files of another directory.
 set -u
 cd "$(dirname "$0")/.."
-corners="tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C ss_1p08V_125C ss_1p08V_150C ff_1p32V_m40C"
+corners=$(tclsh tcl/corners.tcl lib)  # the Liberty corners: tcl/corners.tcl
 out=build/char/sta; mkdir -p $out
 cells=$(tclsh char/kinds.tcl) || { echo "FAIL: cannot list cells"; exit 1; }
 export CELLS="$cells" NETLIST=tests/cases/lib/sta_cells.v

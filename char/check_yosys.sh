@@ -7,7 +7,7 @@
 set -u
 cd "$(dirname "$0")/.."
 mode=${1:-}
-corners="tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C ss_1p08V_125C ss_1p08V_150C ff_1p32V_m40C"
+corners=$(tclsh tcl/corners.tcl lib)  # the Liberty corners: tcl/corners.tcl
 out=build/char/yosys; mkdir -p $out
 bad=0
 for c in $corners; do

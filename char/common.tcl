@@ -2,26 +2,20 @@
 # descriptions, SPICE deck helpers, ngspice runner).  Sourced by char.tcl,
 # resim.tcl, report.tcl.  Times in ns, capacitances in pF, voltages in V,
 # energies in pJ (= V * pF), leakage in pW.
+source [file join [file dirname [file normalize [info script]]] .. tcl manifest.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl corners.tcl]
+# the one netlist preparation and ngspice runner (spice::prep, spice::batch)
+source [file join [file dirname [file normalize [info script]]] .. tcl spice.tcl]
 namespace eval char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable PDK_ROOT [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable KIT $PDK_ROOT/ihp-sg13g2
 
-    # Corners: name -> {model section, supply, temperature}
-    variable CORNERS [dict create \
-        tt_1p20V_m40C {model mos_tt vdd 1.20 temp -40} \
-        tt_1p20V_27C  {model mos_tt vdd 1.20 temp 27} \
-        tt_1p20V_125C {model mos_tt vdd 1.20 temp 125} \
-        tt_1p20V_150C {model mos_tt vdd 1.20 temp 150} \
-        ss_1p08V_125C {model mos_ss vdd 1.08 temp 125} \
-        ss_1p08V_150C {model mos_ss vdd 1.08 temp 150} \
-        ff_1p32V_m40C {model mos_ff vdd 1.32 temp -40} \
-        tt_1p20V_25C  {model mos_tt vdd 1.20 temp 25} \
-    ]
-    # The corners written to views/lib (tt_1p20V_25C is for the calibration)
-    variable LIB_CORNERS {tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C
-                          ss_1p08V_125C ss_1p08V_150C ff_1p32V_m40C}
+    # Corners: name -> {model section, supply, temperature}, and the corners
+    # written to views/lib: the one corner table, tcl/corners.tcl
+    variable CORNERS $::corners::CORNERS
+    variable LIB_CORNERS $::corners::LIB_CORNERS
 
     # Table indices of this library.  SLEW: input transition (20-80 %, ns);
     # LOAD: output load (pF); CSLEW: transitions of constraint tables.
@@ -67,121 +61,93 @@ proc char::join_fmt {fmt xs} {
 }
 
 # ---------------------------------------------------------------- cells
-# Description of a cell: a dict with
-#   kind     comb | flop | tie | fill
-#   inputs   input pins;  outputs  output pins
+# Description of a cell, from its declaration in the manifest
+# (cells/cells.tcl, tcl/manifest.tcl): a dict with
+#   kind     comb | flop | tie | fill (fill and tap cells)
+#   inputs   input pins;  outputs  output pins; extra_outputs  left open
 #   function dict output -> Liberty function
 #   arcs     (comb) list of {in out sense}
-#   clk d q latency static ff   (flop)
-#   tie      (tie) 1 or 0
+#   clk d q latency static ff   (flop and synchroniser)
+#   tie      (tie) 1 or 0;  tap  (fill) 1 for the tap cell
 #   source   netlist (pex.spice) path; lef  LEF holding the cell's SIZE
 proc char::describe {cell} {
     variable root; variable KIT
-    set d [dict create name $cell static {} outputs {} inputs {} extra_outputs {}]
-    if {[string match sg13g2_* $cell]} {
-        dict set d source $root/build/char/kit/$cell.pex.spice
+    if {![manifest::has $cell]} { fail "unknown cell '$cell': not declared in cells/cells.tcl" }
+    set m [manifest::get $cell]
+    set kind [dict get $m kind]
+    set unused [dict get $m unused]
+    set d [dict create name $cell static {} outputs {} inputs {} extra_outputs $unused]
+    if {[manifest::is_kit $cell]} {
+        dict set d source $root/build/kit/$cell.pex.spice
         dict set d lef $KIT/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
     } else {
         dict set d source $root/build/spice/$cell.pex.spice
         dict set d lef $root/views/lef/sehold.lef
     }
-    switch -regexp -matchvar m -- $cell {
-        {^(sehold_inv_x\d+|sg13g2_inv_\d+)$} {
+    dict set d inputs [manifest::pins $cell -dir input]
+    dict set d outputs [lmap p [manifest::pins $cell -dir output] { expr {$p in $unused ? [continue] : $p} }]
+    if {$kind ni {fill tap}} { dict set d function [dict get $m function] }
+    switch -- $kind {
+        comb {
             dict set d kind comb
-            dict set d inputs A; dict set d outputs Y
-            dict set d function {Y !A}
-            dict set d arcs {{A Y negative_unate}}
+            set arcs {}
+            foreach out [dict get $d outputs] {
+                set fn [dict get $m function $out]
+                foreach in [dict get $d inputs] {
+                    switch -- $fn "!$in" { set sense negative_unate } $in { set sense positive_unate } \
+                        default { fail "$cell: no unate arc $in -> $out in function '$fn'" }
+                    lappend arcs [list $in $out $sense]
+                }
+            }
+            dict set d arcs $arcs
         }
-        {^(sehold_buf_x\d+|sg13g2_buf_\d+)$} {
-            dict set d kind comb
-            dict set d inputs A; dict set d outputs Y
-            dict set d function {Y A}
-            dict set d arcs {{A Y positive_unate}}
-        }
-        {^sehold_tie(hi|lo)$} {
+        tie {
             dict set d kind tie
-            dict set d outputs Y
-            dict set d tie [expr {[lindex $m 1] eq "hi" ? 1 : 0}]
-            dict set d function [list Y [expr {[lindex $m 1] eq "hi" ? 1 : 0}]]
+            dict set d tie [dict get $m function Y]
         }
-        {^sehold_(fill_\d+|tap)$} {
+        fill - tap {
             dict set d kind fill
-            dict set d tap [string equal $cell sehold_tap]
+            dict set d tap [expr {$kind eq "tap"}]
         }
-        {^sehold_(acff|tgff)_x1$} {
+        flop - sync {
             dict set d kind flop
-            dict set d inputs {D CLK}; dict set d outputs Q
-            dict set d clk CLK; dict set d d D; dict set d q Q
-            dict set d latency 1
-            dict set d function {Q IQ}
-            dict set d ff {IQ IQN next_state D clocked_on CLK}
+            dict set d clk [manifest::pin $cell clock]
+            dict set d d [manifest::pin $cell data]
+            dict set d q [lindex [dict get $d outputs] 0]
+            dict set d latency [dict get $m latency]
+            dict set d ff [dict get $m ff]
+            # an asynchronous reset is held inactive
+            if {[dict get $m reset] ne {}} {
+                lassign [dict get $m reset] rpin rpol
+                dict set d static [list $rpin [expr {$rpol eq "low" ? 1 : 0}]]
+            }
         }
-        {^sehold_sync(\d)_(acff|tgff)$} {
-            dict set d kind flop
-            dict set d inputs {D CLK}; dict set d outputs Q
-            dict set d clk CLK; dict set d d D; dict set d q Q
-            dict set d latency [lindex $m 1]
-            # An N-stage synchroniser has no single-ff Liberty function:
-            # timing arcs only, kept out of synthesis (dont_use).
-            dict set d function {}
-            dict set d ff {}
-        }
-        {^sg13g2_dfrbp_1$} {
-            dict set d kind flop
-            dict set d inputs {D CLK RESET_B}; dict set d outputs Q
-            dict set d extra_outputs Q_N
-            dict set d clk CLK; dict set d d D; dict set d q Q
-            dict set d latency 1
-            dict set d static {RESET_B 1}
-            dict set d function {Q IQ}
-            dict set d ff {IQ IQN next_state D clocked_on CLK}
-        }
-        default { fail "unknown cell '$cell': no description in char/common.tcl" }
+        default { fail "$cell: kind '$kind' has no characterisation in char/" }
     }
     return $d
 }
 
 # Area (um^2) from the SIZE line of the cell's MACRO in a LEF file
 proc char::area {cell lef} {
-    set f [open $lef]; set t [read $f]; close $f
-    if {![regexp "MACRO $cell\\M.*?SIZE (\\d+\\.?\\d*) BY (\\d+\\.?\\d*) ;" $t -> w h]} {
+    # the one LEF reader, tcl/lef.tcl
+    if {[info commands ::lef::size] eq ""} { source [file join $::char::root tcl lef.tcl] }
+    lassign [lef::size $lef $cell] w h
+    if {$w eq ""} {
         fail "no SIZE for $cell in $lef"
     }
     return [format %.4f [expr {$w * $h}]]
 }
 
 # ---------------------------------------------------------------- netlists
-# Read an extracted netlist: join continuation lines, add pre_layout=0 to
-# the kit MOS subckt calls (the extraction already holds the parasitics),
-# and wrap in .subckt when Magic wrote a top-level netlist.  Returns
-# {text ports ndevices}.
+# Read an extracted netlist with the one preparation (tcl/spice.tcl,
+# spice::prep): continuation lines joined, pre_layout=0 on the kit MOS subckt
+# calls (the extraction already holds the parasitics), a top-level netlist
+# (a kit cell) wrapped in .subckt with the pin order ports_if_flat, 1.2 V
+# devices only.  Returns {text ports ndevices}.
 proc char::prep_netlist {cell src ports_if_flat} {
     if {![file exists $src]} { fail "netlist $src not found (run make first)" }
-    set f [open $src]; set raw [read $f]; close $f
-    regsub -all {\n\+} $raw " " raw
-    set out {}; set ports {}; set nd 0; set has_sub 0
-    foreach line [split $raw \n] {
-        regsub {\s\*\*.*$} $line "" line
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> n p]} {
-            if {$n ne $cell} { fail "$src: subckt '$n', expected '$cell'" }
-            set ports [regexp -all -inline {\S+} $p]
-            set ports [lsearch -all -inline -not -glob $ports *=*]
-            set has_sub 1
-        }
-        if {[regexp -nocase {^\s*X\S*\s.*\ssg13_lv_(n|p)mos\s} "$line "]} {
-            incr nd
-            if {![regexp {pre_layout=} $line]} { append line " pre_layout=0" }
-        }
-        if {[regexp -nocase {^\s*X\S*\s.*\s(sg13_hv_\S+)} "$line " -> hv]} {
-            fail "$src: device $hv is not a 1.2 V device"
-        }
-        append out $line \n
-    }
-    if {!$has_sub} {
-        set ports $ports_if_flat
-        set out ".subckt $cell [join $ports]\n$out\n.ends\n"
-    }
-    return [list $out $ports $nd]
+    set n [spice::prep $cell $src -ports $ports_if_flat -reject hv]
+    return [list [dict get $n text] [dict get $n ports] [dict get $n ndev]]
 }
 
 # ---------------------------------------------------------------- waveforms
@@ -241,63 +207,14 @@ proc char::deck_head {corner cellnet title} {
 }
 
 # Run decks in dir, up to JOBS ngspice processes at once (env SEHOLD_CHAR_JOBS,
-# default 1).  items: list of {name text}.  Returns name -> results, where
-# results is a dict of measurement name -> value (SI units); measurements
-# that failed are absent.  A simulation that did not finish (ngspice error,
-# or the sentinel measurement 'simend' missing) is an error: it never counts
-# as a failed capture.
+# default 1), with the one runner (tcl/spice.tcl, spice::batch).  items: list
+# of {name text}, run as dir/name.sp.  Returns name -> results, where results
+# is a dict of measurement name -> value (SI units); measurements that failed
+# are absent.  A simulation that did not finish (the sentinel measurement
+# 'simend' missing) is an error: it never counts as a failed capture.
 proc char::run_batch {dir items} {
-    variable KIT
-    file mkdir $dir
-    if {![file exists $dir/.spiceinit]} {
-        set f [open $KIT/libs.tech/ngspice/.spiceinit]; set s [read $f]; close $f
-        set g [open $dir/.spiceinit.tmp w]; puts $g $s; puts $g "set num_threads=1"; close $g
-        file rename -force $dir/.spiceinit.tmp $dir/.spiceinit
-    }
     set jobs [expr {[info exists ::env(SEHOLD_CHAR_JOBS)] ? $::env(SEHOLD_CHAR_JOBS) : 1}]
-    set ::env(PDK) ihp-sg13g2
-    foreach it $items {
-        lassign $it name text
-        set f [open $dir/$name.sp w]; puts $f $text; close $f
-    }
-    set queue [lmap it $items {lindex $it 0}]
-    variable running 0
-    set cwd [pwd]
-    cd $dir
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue]} {
-            set name [lindex $queue 0]; set queue [lrange $queue 1 end]
-            set ch [open [list | sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
-            fconfigure $ch -blocking 0
-            incr running
-            fileevent $ch readable [list char::batch_done $ch]
-        }
-        vwait ::char::running
-    }
-    cd $cwd
-    set out [dict create]
-    foreach it $items {
-        set name [lindex $it 0]
-        set f [open $dir/$name.log]; set log [read $f]; close $f
-        set res [dict create]
-        foreach {-> k v} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)} $log] {
-            dict set res [string tolower $k] $v
-        }
-        if {![dict exists $res simend]} {
-            set err [join [lrange [split [string trim $log] \n] end-8 end] \n]
-            fail "ngspice run $dir/$name.sp did not finish:\n$err"
-        }
-        dict set out $name $res
-    }
-    return $out
-}
-proc char::batch_done {ch} {
-    read $ch
-    if {[eof $ch]} {
-        fconfigure $ch -blocking 1
-        catch {close $ch}
-        incr ::char::running -1
-    }
+    return [spice::batch $dir $items -jobs $jobs -need simend -strict 0]
 }
 proc char::run_deck {dir name text} {
     return [dict get [run_batch $dir [list [list $name $text]]] $name]

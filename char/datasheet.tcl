@@ -17,7 +17,7 @@ proc ds::f {x {d 4}} { format %.${d}f $x }
 
 proc ds::describe_fn {desc} {
     set n [dict get $desc name]
-    regexp {_x(\d+)$} $n -> drive
+    set drive [manifest::get $n drive]
     switch -- [dict get $desc kind] {
         comb {
             set fn [dict get $desc function Y]
@@ -28,7 +28,7 @@ proc ds::describe_fn {desc} {
         fill { return [expr {[dict get $desc tap] ? "Well tap: ties NWell to VDD and substrate to VSS; no logic" : "Filler: continues rails and wells; no logic, no device"}] }
         flop {
             set N [dict get $desc latency]
-            set style [expr {[string match *acff* $n] ? "flip-flop style acff" : "flip-flop style tgff"}]
+            set style "flip-flop style [manifest::get $n style]"
             if {$N == 1} { return "Rising-edge D flip-flop ($style): Q <= D on CLK rising" }
             return "$N-stage synchroniser ($style): Q follows D after $N rising CLK edges (dont_use in synthesis: instantiate it)"
         }
@@ -36,9 +36,9 @@ proc ds::describe_fn {desc} {
 }
 
 proc ds::lef_size {cell} {
-    set f [open $::char::root/views/lef/sehold.lef]; set t [read $f]; close $f
-    regexp "MACRO $cell\\M.*?SIZE (\\d+\\.?\\d*) BY (\\d+\\.?\\d*) ;" $t -> w h
-    return [list $w $h]
+    # the one LEF reader, tcl/lef.tcl
+    if {[info commands ::lef::size] eq ""} { source [file join $::char::root tcl lef.tcl] }
+    return [lef::size $::char::root/views/lef/sehold.lef $cell]
 }
 
 proc ds::one {cell} {

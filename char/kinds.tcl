@@ -1,6 +1,7 @@
-# Print "cell kind" for every registered cell (tcl/list_cells.tcl)
+# Print "cell kind" for every cell of the manifest, with the kind the
+# characteriser treats it as (char::describe: comb, tie, fill, flop)
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
-foreach c [split [string trim [exec tclsh $char::root/tcl/list_cells.tcl]] \n] {
+foreach c [manifest::cells] {
     puts "$c [dict get [char::describe $c] kind]"
 }

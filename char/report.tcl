@@ -6,16 +6,6 @@ source $here/common.tcl
 source $here/liberty.tcl
 
 namespace eval rep {
-    variable KITMAP {
-        sehold_inv_x1 sg13g2_inv_1  sehold_inv_x2 sg13g2_inv_2  sehold_inv_x4 sg13g2_inv_4
-        sehold_buf_x2 sg13g2_buf_2  sehold_buf_x8 sg13g2_buf_8
-        sehold_tiehi sg13g2_tiehi   sehold_tielo sg13g2_tielo
-        sehold_fill_1 sg13g2_fill_1 sehold_fill_2 sg13g2_fill_2 sehold_fill_4 sg13g2_fill_4
-        sehold_tap {}
-        sehold_acff_x1 sg13g2_dfrbpq_1 sehold_tgff_x1 sg13g2_dfrbpq_1
-        sehold_sync2_acff sg13g2_dfrbpq_1 sehold_sync3_acff sg13g2_dfrbpq_1
-        sehold_sync2_tgff sg13g2_dfrbpq_1 sehold_sync3_tgff sg13g2_dfrbpq_1
-    }
     # report corner -> {our corner, kit corner}
     variable CMAP {typ {tt_1p20V_27C typ} slow {ss_1p08V_125C slow} fast {ff_1p32V_m40C fast}}
 }
@@ -35,10 +25,11 @@ proc rep::arc {cell} {
     }
     return {}
 }
-proc rep::kitarc {kcell} {
-    if {[string match *dfr* $kcell]} { return {Q CLK rising_edge} }
-    if {[string match *buf* $kcell]} { return {X A combinational} }
-    return {Y A combinational}
+# the kit counterpart's main arc: a flop's CLK->Q, else its cells.md pins
+proc rep::kitarc {cell} {
+    if {[manifest::get $cell kind] in {flop sync}} { return {Q CLK rising_edge} }
+    lassign [manifest::get $cell kitpins] in out
+    return [list $out $in combinational]
 }
 
 # mid-point values of a cell in a library: dict delay trans cap leak (+ setup hold)
@@ -97,9 +88,9 @@ proc rep::cmp_table {libA tA libB tB key {addA 0}} {
 }
 
 proc rep::main {outfile} {
-    variable KITMAP; variable CMAP
+    variable CMAP
     set root $char::root
-    set cells [split [string trim [exec tclsh $root/tcl/list_cells.tcl]] \n]
+    set cells [manifest::cells]
     set sl [lindex $char::SLEW $char::MID_SLEW]; set cl [lindex $char::LOAD $char::MID_LOAD]
     set L {}
     lappend L "# sehold Liberty: characterisation report" ""
@@ -185,14 +176,14 @@ proc rep::main {outfile} {
         lappend L "| cell | kit cell | area um2 | delay ns | transition ns | input cap pF | leakage pW | setup / hold ns |" \
                   "|---|---|---|---|---|---|---|---|"
         foreach cell $cells {
-            set k [dict get $KITMAP $cell]
+            set k [manifest::get $cell kit]
             set a [arc $cell]
             set m [mid $la $cell $a $sl $cl]
             if {$k eq {}} {
                 lappend L "| $cell | (none) | [f [dict get $m area] 2] | | | | [f [dict get $m leak] 1] | |"
                 continue
             }
-            set km [mid $lk $k [expr {$a eq {} ? {} : [kitarc $k]}] $sl $cl]
+            set km [mid $lk $k [expr {$a eq {} ? {} : [kitarc $cell]}] $sl $cl]
             set row "| $cell | $k | [f [dict get $m area] 2] / [f [dict get $km area] 2] |"
             if {$a ne {}} {
                 foreach q {delay trans cap} {
@@ -210,8 +201,8 @@ proc rep::main {outfile} {
     }
     # ---- calibration
     lappend L "## Calibration: this characteriser on kit cells" "" \
-        "sg13g2_inv_1 and sg13g2_dfrbp_1 are Magic-extracted from the kit GDS into build/char/kit/ at run time" \
-        "(char/kit_extract.tcl) and characterised by char/char.tcl on the kit's own table indices (\`-index kit\`," \
+        "sg13g2_inv_1 and sg13g2_dfrbp_1 are Magic-extracted from the kit GDS into build/kit/ at run time" \
+        "(tcl/kit_extract.tcl) and characterised by char/char.tcl on the kit's own table indices (\`-index kit\`," \
         "RESET_B tied high), then compared point by point with the kit's Liberty." \
         "Error of a table: over all points, |ours - kit| / |kit| (mean and max) and |ours - kit| (mean and max)." \
         "Constraint values cross zero, so only their absolute error is meaningful." \

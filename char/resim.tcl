@@ -33,8 +33,7 @@ namespace eval resim {
 }
 
 proc resim::registered {} {
-    set c [exec tclsh $::char::root/tcl/list_cells.tcl]
-    return [split [string trim $c] \n]
+    return [manifest::cells]
 }
 
 # returns {what table_value sim_value} for one cell

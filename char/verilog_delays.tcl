@@ -1,26 +1,136 @@
-# Update the specify numbers of views/verilog/sehold.v from the tt 27 C
-# Liberty (mid-table point: slew 0.2 ns, load 0.02 pF):
-#   (A => Y) = (rise, fall);                 combinational cells
-#   (posedge CLK => (Q +: D)) = (rise, fall); flops (any such path line)
-#   $setup(D, posedge CLK, t) / $hold(posedge CLK, D, t)   max of rise/fall constraint
-#   $width(posedge CLK, t) / $width(negedge CLK, t)         min pulse width high / low
-#   parameter real T_SETUP / T_HOLD / T_WIDTH_HI / T_WIDTH_LO   the behavioural
-#     checks of the flop modules (`ifdef SEHOLD_BEHAV_CHECKS), copied from the
-#     module's $setup / $hold / $width numbers above
-# Only numbers (and the line's PLACEHOLDER comment) change; the file is
-# re-read right before writing and written through a temporary name.
+# Write views/verilog/sehold_specify.vh, the specify numbers of the models in
+# views/verilog/sehold.v and the limits of their behavioural checks, from the
+# tt 27 C Liberty (mid-table point: slew 0.2 ns, load 0.02 pF), one macro per
+# number (ns, 3 decimals, a negative value written 0) for every Liberty cell:
+#   CELL_REL_PIN          path delay REL -> PIN: "rise, fall"     combinational, rising_edge
+#   CELL_setup_PIN_REL    $setup(PIN, posedge REL)  max of the rise and fall constraints
+#   CELL_hold_PIN_REL     $hold(posedge REL, PIN)   max of the rise and fall constraints
+#   CELL_width_hi_PIN     $width(posedge PIN)       min pulse width high
+#   CELL_width_lo_PIN     $width(negedge PIN)       min pulse width low
+#   CELL_limits           "parameter real T_SETUP = .., T_HOLD = .., T_WIDTH_HI = ..,
+#                         T_WIDTH_LO = ..;" the behavioural checks' limits
+#                         (sehold_checks.vh): the setup, hold and width numbers above
+# The hand-written sehold.v is never written; the generated file is written
+# through a temporary name.
 #   tclsh char/verilog_delays.tcl [-check [-verilog FILE]]     (make verilog-delays)
-# -check compares (FILE, default views/verilog/sehold.v) with the numbers the
-# Liberty gives, to the printed 1 ps, and changes nothing.
+# -check changes nothing and fails (exit 1) unless FILE (default
+# views/verilog/sehold.v) includes sehold_specify.vh, the sehold_specify.vh
+# next to FILE equals the one the Liberty gives now (every number to the
+# printed 1 ps), and every module of FILE whose cell has numbers uses each of
+# its own macros and no other cell's (no number typed in the model).
 set here [file dirname [file normalize [info script]]]
 source $here/common.tcl
 source $here/liberty.tcl
 
-namespace eval vd {}
+namespace eval vd {
+    variable GEN sehold_specify.vh
+}
 
 proc vd::fmt {x} { format %.3f [expr {max($x, 0.0)}] }
 
+# The macros of the Liberty: a list of {cell name value}, in Liberty order.
+proc vd::macros {lib} {
+    set sl [lindex $::char::SLEW $::char::MID_SLEW]; set cl [lindex $::char::LOAD $::char::MID_LOAD]
+    set out {}
+    foreach c [liberty::sub $lib cell] {
+        set cell [dict get $c name]
+        set lim {}
+        # per cell: path delays, then setup and hold, then widths
+        set mine [dict create path {} setup {} hold {} width {}]
+        foreach p [liberty::sub $c pin] {
+            set pin [dict get $p name]
+            foreach t [liberty::sub $p timing] {
+                set rel [liberty::attr $t related_pin]
+                set type [liberty::attr $t timing_type combinational]
+                if {$type in {combinational rising_edge}} {
+                    set r [fmt [liberty::interp [liberty::table $lib $t cell_rise] $sl $cl]]
+                    set f [fmt [liberty::interp [liberty::table $lib $t cell_fall] $sl $cl]]
+                    dict lappend mine path [list $cell ${cell}_${rel}_$pin "$r, $f"]
+                } elseif {$type in {setup_rising hold_rising}} {
+                    set v [fmt [expr {max([liberty::interp [liberty::table $lib $t rise_constraint] $sl $sl], [liberty::interp [liberty::table $lib $t fall_constraint] $sl $sl])}]]
+                    set k [lindex [split $type _] 0]
+                    dict lappend mine $k [list $cell ${cell}_${k}_${pin}_$rel $v]
+                    if {![dict exists $lim $k]} { dict set lim $k $v }
+                } elseif {$type eq "min_pulse_width"} {
+                    foreach {k key} {hi rise_constraint lo fall_constraint} {
+                        set v [fmt [liberty::interp [liberty::table $lib $t $key] $sl]]
+                        dict lappend mine width [list $cell ${cell}_width_${k}_$pin $v]
+                        if {![dict exists $lim width_$k]} { dict set lim width_$k $v }
+                    }
+                }
+            }
+        }
+        set out [concat $out {*}[dict values $mine]]
+        if {[dict size $lim] == 4} {
+            lappend out [list $cell ${cell}_limits [format "parameter real T_SETUP = %s, T_HOLD = %s, T_WIDTH_HI = %s, T_WIDTH_LO = %s;" \
+                {*}[lmap k {setup hold width_hi width_lo} { dict get $lim $k }]]]
+        }
+    }
+    return $out
+}
+
+# The text of the generated file.
+proc vd::generate {macros} {
+    variable GEN
+    set sl [lindex $::char::SLEW $::char::MID_SLEW]; set cl [lindex $::char::LOAD $::char::MID_LOAD]
+    set t "// $GEN: the specify numbers of the models in sehold.v and the limits of
+// their behavioural checks (sehold_checks.vh). Generated by `make verilog-delays`
+// (char/verilog_delays.tcl) from views/lib/sehold_tt_1p20V_27C.lib at slew $sl ns,
+// load $cl pF: do not edit. Numbers in ns, a negative Liberty value written 0.
+//   CELL_REL_PIN        path delay REL -> PIN: rise, fall
+//   CELL_setup_PIN_REL  \$setup(PIN, posedge REL); CELL_hold_PIN_REL  \$hold(posedge REL, PIN)
+//   CELL_width_hi_PIN   \$width(posedge PIN);      CELL_width_lo_PIN  \$width(negedge PIN)
+//   CELL_limits         the behavioural checks' T_SETUP, T_HOLD, T_WIDTH_HI, T_WIDTH_LO
+`ifndef SEHOLD_SPECIFY_VH
+`define SEHOLD_SPECIFY_VH
+"
+    set last {}
+    foreach m $macros {
+        lassign $m cell name v
+        if {$cell ne $last} { append t "\n// $cell\n"; set last $cell }
+        append t "`define $name $v\n"
+    }
+    append t "\n`endif\n"
+    return $t
+}
+
+proc vd::rd {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+
+# -check of the models in vf (see the header); returns the failures.
+proc vd::check {vf macros expect} {
+    variable GEN
+    set errs {}
+    set t [vd::rd $vf]
+    regsub -all {/\*.*?\*/} $t {} t
+    regsub -all -line {//.*$} $t {} t
+    if {![regexp "`include\\s+\"$GEN\"" $t]} { lappend errs "$vf does not include \"$GEN\"" }
+    set gf [file join [file dirname $vf] $GEN]
+    if {![file exists $gf]} {
+        lappend errs "$gf not found"
+    } elseif {[vd::rd $gf] ne $expect} {
+        lappend errs "$gf differs from the numbers of the tt 27 C Liberty (make verilog-delays)"
+    }
+    set owner [dict create]
+    foreach m $macros { dict set owner [lindex $m 1] [lindex $m 0] }
+    foreach {m0 m1} [regexp -all -inline -indices -line {^\s*module\s+(\w+)} $t] {
+        set mod [string range $t {*}$m1]
+        set body [string range $t [lindex $m0 0] [string first endmodule $t [lindex $m0 0]]]
+        set used {}
+        foreach {- n} [regexp -all -inline {`(\w+)} $body] {
+            if {![dict exists $owner $n]} continue
+            if {[dict get $owner $n] ne $mod} { lappend errs "module $mod uses `$n, a number of [dict get $owner $n]" }
+            lappend used $n
+        }
+        foreach m $macros {
+            lassign $m cell n
+            if {$cell eq $mod && $n ni $used} { lappend errs "module $mod does not use `$n" }
+        }
+    }
+    return $errs
+}
+
 proc vd::main {argv} {
+    variable GEN
     set root $::char::root
     set vf $root/views/verilog/sehold.v
     set check 0
@@ -33,76 +143,22 @@ proc vd::main {argv} {
     }
     if {$vf ne "$root/views/verilog/sehold.v" && !$check} { char::fail "-verilog FILE only goes with -check" }
     if {![file exists $vf]} { char::fail "Verilog file $vf not found" }
-    set lib [liberty::parse $root/views/lib/sehold_tt_1p20V_27C.lib]
-    set sl [lindex $::char::SLEW $::char::MID_SLEW]; set cl [lindex $::char::LOAD $::char::MID_LOAD]
-    set f [open $vf]; set text [read $f]; close $f
-    set out ""; set pos 0; set changed 0
-    foreach {m0 m1} [regexp -all -inline -indices -line {^module\s+(\w+)} $text] {
-        set a [lindex $m0 0]
-        set b [expr {[string first endmodule $text $a] + [string length endmodule] - 1}]
-        set name [string range $text {*}$m1]
-        set body [string range $text $a $b]
-        append out [string range $text $pos [expr {$a-1}]]
-        set pos [expr {$b+1}]
-        if {[catch {liberty::cell $lib $name} c]} { append out $body; continue }
-        set note "// tt 27 C Liberty, slew $sl ns, load $cl pF (make verilog-delays)"
-        # arcs, constraints and pulse widths of the cell's pins
-        foreach p [liberty::sub $c pin] {
-            foreach t [liberty::sub $p timing] {
-                set rel [liberty::attr $t related_pin]; set out_pin [dict get $p name]
-                set type [liberty::attr $t timing_type combinational]
-                if {$type in {combinational rising_edge}} {
-                    set r [vd::fmt [liberty::interp [liberty::table $lib $t cell_rise] $sl $cl]]
-                    set fl [vd::fmt [liberty::interp [liberty::table $lib $t cell_fall] $sl $cl]]
-                    if {$type eq "combinational"} {
-                        set re "(\\($rel\\s*\[=*\]>\\s*$out_pin\\)\\s*=\\s*)\\(\[^)\]*\\);\[^\\n\]*"
-                    } else {
-                        set re "(\\(posedge\\s+$rel\\s*\[=*\]>\\s*\\(?$out_pin\[^)\]*\\)?\\)\\s*=\\s*)\\(\[^)\]*\\);\[^\\n\]*"
-                    }
-                    set body [regsub -all $re $body "\\1($r, $fl);  $note"]
-                }
-                if {$type in {setup_rising hold_rising}} {
-                    set v [vd::fmt [expr {max([liberty::interp [liberty::table $lib $t rise_constraint] $sl $sl], [liberty::interp [liberty::table $lib $t fall_constraint] $sl $sl])}]]
-                    if {$type eq "setup_rising"} {
-                        set body [regsub -all "(\\\$setup\\(\\s*$out_pin\\s*,\\s*posedge\\s+$rel\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
-                    } else {
-                        set body [regsub -all "(\\\$hold\\(\\s*posedge\\s+$rel\\s*,\\s*$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$v\\2  $note"]
-                    }
-                }
-                if {$type eq "min_pulse_width"} {
-                    set hi [vd::fmt [liberty::interp [liberty::table $lib $t rise_constraint] $sl]]
-                    set lo [vd::fmt [liberty::interp [liberty::table $lib $t fall_constraint] $sl]]
-                    set body [regsub -all "(\\\$width\\(\\s*posedge\\s+$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$hi\\2  $note"]
-                    set body [regsub -all "(\\\$width\\(\\s*negedge\\s+$out_pin\\s*,\\s*)-?\[0-9.\]+(\[^;\]*;)\[^\\n\]*" $body "\\1$lo\\2  $note"]
-                }
-            }
-        }
-        # behavioural checks (`ifdef SEHOLD_BEHAV_CHECKS): the same limits
-        # as the specify block's checks
-        foreach {re lp} {
-            {\$setup\(\s*\w+\s*,\s*posedge\s+\w+\s*,\s*(-?[0-9.]+)} T_SETUP
-            {\$hold\(\s*posedge\s+\w+\s*,\s*\w+\s*,\s*(-?[0-9.]+)} T_HOLD
-            {\$width\(\s*posedge\s+\w+\s*,\s*(-?[0-9.]+)} T_WIDTH_HI
-            {\$width\(\s*negedge\s+\w+\s*,\s*(-?[0-9.]+)} T_WIDTH_LO
-        } {
-            if {[regexp $re $body -> v]} {
-                set body [regsub -all "(parameter real $lp = )-?\[0-9.\]+;" $body "\\1$v;"]
-            }
-        }
-        append out $body
-    }
-    append out [string range $text $pos end]
+    set macros [macros [liberty::parse $root/views/lib/sehold_tt_1p20V_27C.lib]]
+    set text [generate $macros]
     if {$check} {
-        if {$out ne $text} { puts "FAIL: $vf specify numbers differ from the tt 27 C Liberty (make verilog-delays)"; return 1 }
-        puts "ok: $vf specify numbers equal the tt 27 C Liberty"; return 0
+        set errs [check $vf $macros $text]
+        if {[llength $errs]} {
+            foreach e $errs { puts "FAIL: $e" }
+            return 1
+        }
+        puts "ok: $vf specify numbers ([file join [file dirname $vf] $GEN]) equal the tt 27 C Liberty"
+        return 0
     }
-    # re-read right before writing: another writer may have changed the file
-    set f [open $vf]; set again [read $f]; close $f
-    if {$again ne $text} { char::fail "$vf changed while updating; run again" }
-    if {$out eq $text} { puts "sehold.v: specify numbers already up to date"; return 0 }
-    set f [open $vf.tmp w]; puts -nonewline $f $out; close $f
-    file rename -force $vf.tmp $vf
-    puts "sehold.v: specify numbers updated from the tt 27 C Liberty"
+    set gf [file join [file dirname $vf] $GEN]
+    if {[file exists $gf] && [rd $gf] eq $text} { puts "$GEN: specify numbers already up to date"; return 0 }
+    set f [open $gf.tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $gf.tmp $gf
+    puts "$GEN: specify numbers written from the tt 27 C Liberty"
     return 0
 }
 if {[catch {vd::main $argv} rc]} { puts stderr "ERROR: $rc"; exit 2 }

@@ -1,27 +1,14 @@
 # mk/ff.mk: flip-flop benches (issue 3). See bench/ff/.
-#   make kit-extract   Magic C-extraction of the kit reference flops into build/kitff/
+#   (the kit reference flops are C-extracted into build/kit/ by mk/kit.mk)
 #   make report-flops  measure every sehold flop/sync and the kit flops -> reports/flops.md
-KIT_REF_FLOPS := sg13g2_dfrbp_1 sg13g2_dfrbpq_1
-KIT_EXT := $(KIT_REF_FLOPS:%=$(B)/kitff/%.pex.spice)
-
-.PHONY: kit-extract
-kit-extract: $(KIT_EXT)
-
-$(B)/kitff/%.pex.spice: bench/ff/kit_extract.tcl
-	@tclsh tcl/kit.tcl require kit_extract
-	@mkdir -p $(B)/kitff
-	@echo "[kit-extract] $*"
-	@KIT_CELL=$* KIT_OUT=$(abspath $@) $(MAGIC) bench/ff/kit_extract.tcl > $(B)/kitff/$*.log 2>&1 \
-	  || { grep ERROR $(B)/kitff/$*.log >&2; exit 1; }
 
 # ---- flop characterisation report ------------------------------------------
-FF_ALL_CELLS := sehold_acff_x1 sehold_tgff_x1 sehold_sync2_acff sehold_sync3_acff \
-                sehold_sync2_tgff sehold_sync3_tgff sg13g2_dfrbp_1 sg13g2_dfrbpq_1
+FF_ALL_CELLS := $(call manifest,-all -bench flops)
 FF_CELLS ?= $(FF_ALL_CELLS)
 FF_JOBS ?= $(shell nproc)
 FF_D := $(B)/ff
-FF_SRC := bench/ff/ff.tcl bench/ff/sim.tcl
-ff_net = $(if $(filter sg13g2_%,$(1)),$(B)/kitff/$(1).pex.spice,$(B)/gds/$(1).gds $(B)/lef/$(1).lef) \
+FF_SRC := bench/ff/ff.tcl bench/ff/sim.tcl tcl/spice.tcl
+ff_net = $(if $(filter $(KIT_CELLS),$(1)),$(B)/kit/$(1).pex.spice,$(B)/gds/$(1).gds $(B)/lef/$(1).lef) \
          $(B)/gds/sehold_inv_x1.gds $(B)/gds/sehold_inv_x2.gds
 
 .PHONY: report-flops ff-check ff-run

@@ -3,17 +3,24 @@
 #   make lib-cal    calibration: the characteriser on kit cells -> build/char/cal/
 #   make lib-report reports/liberty.md (needs lib and lib-cal)
 #   make datasheets docs/datasheets/<cell>.md (+ build/datasheets/*.png)
-LIB_CORNERS := tt_1p20V_m40C tt_1p20V_27C tt_1p20V_125C tt_1p20V_150C \
-               ss_1p08V_125C ss_1p08V_150C ff_1p32V_m40C
-CAL_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C
-CAL_CELLS   := sg13g2_inv_1 sg13g2_dfrbp_1
-CHAR_SRC    := char/common.tcl char/char.tcl char/liberty.tcl
+#   make lib-seed   fragments of every cell the committed Liberty holds, split from it
+#                   (char/split.tcl), so that a following `make lib` characterises
+#                   only cells it does not hold yet (a new cell: docs/adding-a-cell.md)
+# the corners: tcl/corners.tcl
+LIB_CORNERS := $(shell tclsh tcl/corners.tcl lib)
+CAL_CORNERS := $(shell tclsh tcl/corners.tcl cal)
+CAL_CELLS   := $(call manifest,-kit -bench cal)
+CHAR_SRC    := char/common.tcl char/char.tcl char/liberty.tcl tcl/spice.tcl
 # flops first: they take longest
-LIB_CELLS   := $(filter %ff_x1 %_acff %_tgff,$(CELLS)) $(filter-out %ff_x1 %_acff %_tgff,$(CELLS))
+LIB_CELLS   := $(call manifest,-bench lib -kind flop$(,)sync) $(call manifest,-bench lib -kind comb$(,)tie$(,)fill$(,)tap)
 CF          := $(B)/char/frag
 LIBS        := $(LIB_CORNERS:%=views/lib/sehold_%.lib)
 
-.PHONY: lib lib-files lib-cal lib-report datasheets
+.PHONY: lib lib-files lib-cal lib-report datasheets lib-seed
+
+lib-seed:
+	@for c in $(LIB_CORNERS); do tclsh char/split.tcl -lib views/lib/sehold_$$c.lib -outdir $(CF)/$$c || exit 1; done
+	@touch $(CF)/*/*.frag
 
 lib:
 	@t0=$$(date +%s); \
@@ -22,7 +29,7 @@ lib:
 
 # longest runs first (sync3, sync2, flops over all corners), so that -j keeps
 # every core busy to the end
-LIB_SLOW    := $(filter %sync3_acff %sync3_tgff,$(CELLS)) $(filter %sync2_acff %sync2_tgff,$(CELLS)) $(filter %ff_x1,$(CELLS))
+LIB_SLOW    := $(call manifest,-bench lib -kind sync) $(call manifest,-bench lib -kind flop)
 lib-files: $(foreach x,$(LIB_SLOW),$(foreach c,$(LIB_CORNERS),$(CF)/$(c)/$(x).frag)) $(LIBS)
 
 define CHAR_RULES
@@ -39,15 +46,11 @@ views/lib/sehold_%.lib: $(foreach x,$(LIB_CELLS),$(CF)/%/$(x).frag) char/assembl
 	@echo "[lib] assemble $@"
 	@tclsh char/assemble.tcl -corner $* -name sehold_$* -out $@ $(foreach x,$(LIB_CELLS),$(CF)/$*/$(x).frag)
 
-# ---- calibration on kit cells (extracted from the kit GDS at run time)
-$(B)/char/kit/%.pex.spice: char/kit_extract.tcl
-	@tclsh tcl/kit.tcl require kit_extract
-	@mkdir -p $(B)/char/kit
-	@SEHOLD_KIT_CELLS=$* SEHOLD_KIT_OUT=$(B)/char/kit $(MAGIC) char/kit_extract.tcl > $(B)/char/kit/$*.log 2>&1 \
-	  || { tail -n 20 $(B)/char/kit/$*.log >&2; exit 1; }
+# ---- calibration on kit cells (extracted from the kit GDS at run time into
+# build/kit/: mk/kit.mk)
 
 define CAL_RULES
-$(CF)/cal/$(1)/$(2).frag: $(B)/char/kit/$(2).pex.spice $(CHAR_SRC)
+$(CF)/cal/$(1)/$(2).frag: $(B)/kit/$(2).pex.spice $(CHAR_SRC)
 	@echo "[lib-cal] $(2) $(1)"
 	@mkdir -p $(B)/log
 	@tclsh char/char.tcl -cell $(2) -corner $(1) -index kit -work $(B)/char/cal/work/$(1)/$(2) -out $$@ > $(B)/log/cal.$(1).$(2).log 2>&1 \
@@ -69,7 +72,8 @@ reports/liberty.md: $(LIBS) $(CAL_CORNERS:%=$(B)/char/cal/kitcal_%.lib) char/rep
 datasheets: $(LIBS) char/datasheet.tcl char/png.tcl
 	tclsh char/datasheet.tcl $(CELLS)
 
-# specify numbers of views/verilog/sehold.v from the tt 27 C Liberty
+# views/verilog/sehold_specify.vh, the specify numbers (and behavioural-check
+# limits) that views/verilog/sehold.v includes, from the tt 27 C Liberty
 .PHONY: verilog-delays
 verilog-delays: views/lib/sehold_tt_1p20V_27C.lib char/verilog_delays.tcl
 	tclsh char/verilog_delays.tcl

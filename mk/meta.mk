@@ -4,8 +4,7 @@
 #                               then reports/metastability.md and build/meta/plots/*.png
 #   make metastability META_CELLS="sg13g2_dfrbp_1"   a subset (the report says so)
 #   make meta-case CELL=.. CORNER=.. TEMP=.. DIR=..   one case, to build/meta/one/
-META_ALL_CELLS := sehold_acff_x1 sehold_tgff_x1 sehold_sync2_acff sehold_sync3_acff \
-                  sehold_sync2_tgff sehold_sync3_tgff sg13g2_dfrbp_1
+META_ALL_CELLS := $(call manifest,-all -bench meta)
 META_CELLS ?= $(META_ALL_CELLS)
 META_POINTS := tt_-40 tt_27 tt_125 tt_150 ss_-40 ss_150
 META_DIRS   := rise fall
@@ -14,14 +13,14 @@ META_TIGHT_CELL ?= sehold_acff_x1
 META_TIGHT_POINT := tt_27
 META_JOBS ?= $(shell nproc)
 META_D := $(B)/meta
-META_SRC := bench/meta/meta.tcl bench/ff/sim.tcl
+META_SRC := bench/meta/meta.tcl bench/ff/sim.tcl tcl/spice.tcl
 META_CASES := $(foreach c,$(META_CELLS),$(foreach p,$(META_POINTS),$(foreach d,$(META_DIRS),$(c)__$(p)__$(d))))
 META_TIGHT := $(foreach d,$(META_DIRS),$(META_TIGHT_CELL)__$(META_TIGHT_POINT)__$(d))
 META_OUT := $(META_TIGHT:%=$(META_D)/tight/%.txt) $(META_CASES:%=$(META_D)/case/%.txt)
 META_NTOT := $(words $(META_OUT))
 
 # netlists a case needs: the cell's extraction and the driver inverters
-meta_net = $(if $(filter sg13g2_%,$(1)),$(B)/kitff/$(1).pex.spice,$(B)/gds/$(1).gds) \
+meta_net = $(if $(filter $(KIT_CELLS),$(1)),$(B)/kit/$(1).pex.spice,$(B)/gds/$(1).gds) \
            $(B)/gds/sehold_inv_x1.gds $(B)/gds/sehold_inv_x2.gds
 
 .PHONY: metastability meta-check meta-run meta-case

@@ -3,35 +3,26 @@
 #   make pictures     : build/pictures/<cell>.png rendered by KLayout with the kit's layer colours
 .PHONY: report-cells pictures
 
-RPT_PAIRS := bench/cells/pairs.txt
 RPT_DIR   := $(B)/report/cells
-RPT_SEH   := $(shell awk '!/^[ \t]*\#/ && NF && ($$2=="logic" || $$2 ~ /^tie/) {print $$1}' $(RPT_PAIRS))
-RPT_KIT   := $(shell awk '!/^[ \t]*\#/ && NF && ($$2=="logic" || $$2 ~ /^tie/) {print $$5}' $(RPT_PAIRS))
+# the cells simulated beside their kit cells: logic and tie cells of bench cells
+RPT_SEH   := $(call manifest,-bench cells -kind comb$(,)tie)
+RPT_KIT   := $(foreach c,$(RPT_SEH),$(shell tclsh tcl/manifest.tcl get $(c) kit))
 KIT_STD   := $(KIT)/libs.ref/sg13g2_stdcell
 RPT_JOBS  ?= $(shell nproc)
 
 report-cells:
 	+$(MAKE) -j$(RPT_JOBS) reports/cells.md
 
-# Kit reference cells, C-extracted by Magic from the kit GDS (never committed)
-$(B)/kit/extract.stamp: bench/cells/kit_extract.tcl $(RPT_PAIRS)
-	@tclsh tcl/kit.tcl require kit_extract
-	@mkdir -p $(B)/kit
-	KIT_GDS=$(KIT_STD)/gds/sg13g2_stdcell.gds KIT_CDL=$(KIT_STD)/cdl/sg13g2_stdcell.cdl \
-	  KIT_CELLS="$(RPT_KIT)" OUTDIR=$(abspath $(B)/kit/spice) \
-	  $(MAGIC) bench/cells/kit_extract.tcl > $(B)/kit/extract.log 2>&1 \
-	  || { tail -5 $(B)/kit/extract.log >&2; exit 1; }
-	@touch $@
-
-$(RPT_DIR)/sehold/%/result.txt: $(B)/gds/%.gds bench/cells/bench.tcl $(RPT_PAIRS)
+$(RPT_DIR)/sehold/%/result.txt: $(B)/gds/%.gds bench/cells/bench.tcl tcl/spice.tcl cells/cells.tcl
 	@mkdir -p $(@D)
 	@tclsh bench/cells/bench.tcl $* $(B)/spice/$*.pex.spice $(@D) > $(@D).log 2>&1 \
 	  || { cat $(@D).log >&2; exit 1; }
 	@tail -1 $(@D).log
 
-$(RPT_DIR)/kit/%/result.txt: $(B)/kit/extract.stamp bench/cells/bench.tcl
+# kit reference cells: C-extracted by Magic from the kit GDS into build/kit/ (mk/kit.mk)
+$(RPT_DIR)/kit/%/result.txt: $(B)/kit/%.pex.spice bench/cells/bench.tcl tcl/spice.tcl
 	@mkdir -p $(@D)
-	@tclsh bench/cells/bench.tcl $* $(B)/kit/spice/$*.pex.spice $(@D) > $(@D).log 2>&1 \
+	@tclsh bench/cells/bench.tcl $* $(B)/kit/$*.pex.spice $(@D) > $(@D).log 2>&1 \
 	  || { cat $(@D).log >&2; exit 1; }
 	@tail -1 $(@D).log
 

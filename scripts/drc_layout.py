@@ -2,7 +2,7 @@
 
 usage: python drc_layout.py OUT.gds LIB.gds LIB.lef
 Top cell sehold_drc holds
-  * every cell alone; tapless cells (fill_*) between two sehold_tap cells;
+  * every cell alone; tapless cells (kind fill in cells/cells.tcl) between two sehold_tap cells;
   * the abutment array: one row per cell a, in which a meets every cell b
     in all four left/right orientation pairs (R0|R0, R0|MY, MY|R0, MY|MY)
     and the rows alternate R0 and MX (flipped, sharing rails), so every
@@ -12,16 +12,19 @@ import sys, os
 import klayout.db as db
 sys.path.insert(0, os.path.dirname(__file__))
 from lefinfo import read_lef
+import kitlayers
+import manifest
 
 out, gds, lef = sys.argv[1:4]
 macros = read_lef(lef)
 ly = db.Layout()
 ly.read(gds)
-H = 5.04
+H = kitlayers.value('row_height')   # tcl/template.tcl sehold::H, through tech/sehold_values.json
 dbu = ly.dbu
 top = ly.create_cell('sehold_drc')
 names = [n for n in macros]
-tapless = [n for n in names if n.startswith('sehold_fill')]
+fills = manifest.cells(kind='fill')
+tapless = [n for n in names if n in fills]
 W = {n: macros[n]['size'][0] for n in names}
 
 def place(name, x, y, mirror_y=False, flip=False):

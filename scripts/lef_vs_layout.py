@@ -5,17 +5,19 @@ usage: /opt/eda/bin/python scripts/lef_vs_layout.py [--site NAME] LEF GDS [cell.
 For every MACRO of LEF (or only the cells named):
   * the GDS holds a cell of that name, FOREIGN names it, ORIGIN is 0 0;
   * SITE is the template site (default sehold_site);
-  * SIZE equals the drawn boundary: the prBoundary box (189/4) if the cell has
-    one, and in any case the boundary derived from the rails (the Metal1
+  * SIZE equals the drawn boundary: the prBoundary box (prBoundary.boundary) if
+    the cell has one, and in any case the boundary derived from the rails (the Metal1
     polygons under the VDD and VSS labels span exactly 0..W, and are centred on
     y=0 and y=H, so H = VDD top + VSS bottom);
   * every PORT RECT of every PIN lies inside the layout's pin shape of the same
-    name on the same layer: inside the merged drawing polygon (e.g. Metal1
-    8/0) that carries a text label of that name on the layer's text purpose
-    (8/25), and, where the cell draws pin shapes (8/2), inside the pin-purpose
-    shapes on that polygon;
+    name on the same layer: inside the merged drawing polygon (e.g.
+    Metal1.drawing) that carries a text label of that name on the layer's text
+    purpose (Metal1.text), and, where the cell draws pin shapes (Metal1.pin),
+    inside the pin-purpose shapes on that polygon;
   * every pin label of the layout has a LEF PIN with a RECT on its layer, and
     every LEF PIN has at least one RECT.
+GDS layer numbers come from the kit's layer table by these names
+(scripts/kitlayers.py); the LEF is read by scripts/lefinfo.py.
 Prints "FAIL <cell> <pin|size|site|origin|foreign|cell> <reason> [detail]" per
 fault and "OK <cell>" per good cell; exits 1 on any fault, 2 on bad input.
 """
@@ -23,13 +25,27 @@ import os
 import sys
 import klayout.db as db
 
-# LEF layer name -> (GDS layer, drawing, pin, text) datatypes of the IHP kit
-LAYERS = {
-    "Metal1": (8, 0, 2, 25), "Metal2": (10, 0, 2, 25), "Metal3": (30, 0, 2, 25),
-    "Metal4": (50, 0, 2, 25), "Metal5": (67, 0, 2, 25),
-    "TopMetal1": (126, 0, 2, 25), "TopMetal2": (134, 0, 2, 25),
-}
-BOUNDARY = (189, 4)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
+import lefinfo  # noqa: E402  (the shared LEF reader)
+
+# the LEF routing layers this check knows; their GDS drawing, pin and text
+# layers are <name>.drawing/.pin/.text of the kit's layer table
+LEF_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+def layers():
+    """{LEF layer: (GDS layer, drawing, pin, text datatypes)}, and the boundary (layer, datatype)."""
+    try:
+        out = {}
+        for n in LEF_LAYERS:
+            (l, dd), (lp, dp), (lt, dt) = (kitlayers.ld(f"{n}.{p}") for p in ("drawing", "pin", "text"))
+            if not l == lp == lt:
+                die(f"the kit's layer table puts {n} drawing/pin/text on layers {l}/{lp}/{lt}")
+            out[n] = (l, dd, dp, dt)
+        return out, kitlayers.ld("prBoundary.boundary")
+    except kitlayers.KitTableError as e:
+        die(str(e))
 
 
 def die(msg):
@@ -38,65 +54,11 @@ def die(msg):
 
 
 def read_lef(path):
-    """{macro: {size, site, origin, foreign, pins: {name: [(layer, x0,y0,x1,y1)]}}}"""
-    if not os.path.isfile(path):
-        die(f"LEF file '{path}' not found")
-    macros = {}
-    cur = None
-    stack = []      # open blocks inside a macro: ('PIN', name) / ('PORT',) / ('OBS',)
-    layer = None
-    inprop = False
-    for ln, line in enumerate(open(path), 1):
-        t = line.replace(";", " ; ").split()
-        if not t:
-            continue
-        k = t[0]
-        if k == "PROPERTYDEFINITIONS":
-            inprop = True
-        if inprop:
-            inprop = not (k == "END" and len(t) > 1 and t[1] == "PROPERTYDEFINITIONS")
-            continue
-        try:
-            if k == "MACRO":
-                cur = macros.setdefault(t[1], {"size": None, "site": None, "origin": None,
-                                               "foreign": None, "pins": {}})
-                name = t[1]
-                stack = []
-            elif cur is None:
-                continue
-            elif k == "END":
-                arg = t[1] if len(t) > 1 and t[1] != ";" else None
-                if arg == name and not stack:
-                    cur = None
-                elif stack:
-                    stack.pop()
-                layer = None if not stack or stack[-1][0] != "PORT" else layer
-            elif k == "PIN":
-                stack.append(("PIN", t[1]))
-                cur["pins"].setdefault(t[1], [])
-            elif k == "PORT":
-                stack.append(("PORT",))
-            elif k == "OBS":
-                stack.append(("OBS",))
-            elif k == "SIZE":
-                cur["size"] = (float(t[1]), float(t[3]))
-            elif k == "SITE" and not stack:
-                cur["site"] = t[1]
-            elif k == "ORIGIN" and not stack:
-                cur["origin"] = (float(t[1]), float(t[2]))
-            elif k == "FOREIGN" and not stack:
-                cur["foreign"] = t[1]
-            elif k == "LAYER":
-                layer = t[1]
-            elif k == "RECT" and len(stack) >= 2 and stack[-1][0] == "PORT":
-                pin = stack[-2][1]
-                v = [float(x) for x in t[1:5]]
-                cur["pins"][pin].append((layer,) + tuple(v))
-            elif k in ("POLYGON", "VIA") and len(stack) >= 2 and stack[-1][0] == "PORT":
-                die(f"{path}:{ln}: {k} in a PIN PORT is not supported by this check")
-        except (IndexError, ValueError):
-            die(f"{path}:{ln}: cannot parse '{line.strip()}'")
-    return macros
+    """{macro: {size, site, origin, foreign, pins: {name: {rects: [(layer, x0,y0,x1,y1)], ..}}}}"""
+    try:
+        return lefinfo.read_lef(path, rects_only=True)
+    except lefinfo.LefError as e:
+        die(str(e))
 
 
 def region(ly, cell, l, d):
@@ -127,7 +89,7 @@ def net_poly(draw, x, y):
     return draw.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
 
 
-def check_cell(name, m, ly, site, um):
+def check_cell(name, m, ly, site, um, LAYERS, BOUNDARY):
     faults = []
 
     def fail(what, reason, detail=""):
@@ -148,8 +110,8 @@ def check_cell(name, m, ly, site, um):
     b = region(ly, c, *BOUNDARY).bbox()
     if not b.empty():
         bounds["prBoundary"] = b
-    m1 = region(ly, c, 8, 0)
-    txt = labels(ly, c, 8, 25)
+    m1 = region(ly, c, *LAYERS["Metal1"][:2])
+    txt = labels(ly, c, LAYERS["Metal1"][0], LAYERS["Metal1"][3])
     rails = {}
     for n in ("VDD", "VSS"):
         pts = [(x, y) for (s, x, y) in txt if s == n]
@@ -173,7 +135,7 @@ def check_cell(name, m, ly, site, um):
                      f"SIZE {m['size'][0]:.3f} BY {m['size'][1]:.3f}, {how} boundary "
                      f"{bb.left*um:.3f} {bb.bottom*um:.3f} {bb.right*um:.3f} {bb.top*um:.3f}")
     # pins
-    lefpins = m["pins"]
+    lefpins = {p: v["rects"] for p, v in m["pins"].items()}
     for pin, rects in lefpins.items():
         if not rects:
             fail(pin, "no-rect", "LEF PIN has no PORT RECT")
@@ -222,6 +184,7 @@ def main(argv):
         die("usage: lef_vs_layout.py [--site NAME] LEF GDS [cell...]")
     lef, gds = args[0], args[1]
     macros = read_lef(lef)
+    LAYERS, BOUNDARY = layers()
     if not os.path.isfile(gds):
         die(f"GDS file '{gds}' not found")
     ly = db.Layout()
@@ -245,7 +208,7 @@ def main(argv):
             nbad += 1
             print(f"FAIL {n} cell missing-in-lef the GDS has the cell, the LEF has no MACRO")
             continue
-        f = check_cell(n, macros[n], ly, site, um)
+        f = check_cell(n, macros[n], ly, site, um, LAYERS, BOUNDARY)
         if f:
             nbad += 1
             print("\n".join(f))

@@ -21,9 +21,20 @@ usage: lvs_harness.py CUT.gds CUT_TOP REF.gds REF_TOP REF.cdl OUT.gds OUT.cdl
 """
 import os, re, sys
 import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
 
-BND = db.LayerInfo(189, 4)   # cell boundary drawn by the template
-PIN = db.LayerInfo(8, 25)    # Metal1 pin text read by the LVS decks
+BND = PIN = None   # the cell boundary drawn by the template (prBoundary.boundary) and the
+                   # Metal1 pin text read by the LVS decks (Metal1.text): load_layers()
+
+
+def load_layers():
+    global BND, PIN
+    try:
+        BND = db.LayerInfo(*kitlayers.ld("prBoundary.boundary"))
+        PIN = db.LayerInfo(*kitlayers.ld("Metal1.text"))
+    except kitlayers.KitTableError as e:
+        die(str(e))
 
 
 def die(msg):
@@ -45,7 +56,7 @@ def load(path, top):
 def boundary_width(ly, c, path):
     li = ly.find_layer(BND)
     if li is None or c.bbox_per_layer(li).empty():
-        die("no boundary (189/4) in %s: cannot abut" % path)
+        die("no boundary (%d/%d) in %s: cannot abut" % (BND.layer, BND.datatype, path))
     b = c.dbbox_per_layer(li)
     return b.width()
 
@@ -54,6 +65,7 @@ def main(a):
     if len(a) != 7:
         die("usage: lvs_harness.py CUT.gds CUT_TOP REF.gds REF_TOP REF.cdl OUT.gds OUT.cdl")
     cut_gds, cut_top, ref_gds, ref_top, ref_cdl, out_gds, out_cdl = a
+    load_layers()
     cly, cc = load(cut_gds, cut_top)
     rly, rc = load(ref_gds, ref_top)
     wc = boundary_width(cly, cc, cut_gds)
@@ -78,7 +90,7 @@ def main(a):
                     ref_labels.append((s.text.string, s.text.x, s.text.y))
                 sh.erase(s)
     if sorted(n for n, _, _ in ref_labels) != ["A", "Y"]:
-        die("reference %s must carry exactly one A and one Y pin label on 8/25" % ref_top)
+        die("reference %s must carry exactly one A and one Y pin label on %d/%d" % (ref_top, PIN.layer, PIN.datatype))
     dbu = out.dbu
     xr2 = int(round((wr + wc) / dbu))
     xc = int(round(wr / dbu))

@@ -93,21 +93,18 @@ else
     hg=$out/h.gds; hc=$out/h.cdl; ht=${top}_harness
     "$KPY" "$REPO/scripts/lvs_harness.py" "$gds" "$top" "$REPO/build/gds/$REF.gds" "$REF" "$REPO/cdl/$REF.cdl" "$hg" "$hc" \
         || die "harness build failed for $top"
+    # the build's one extraction procedure (tcl/extract.tcl), LVS kind
     cat > "$out/ext.tcl" <<EOT
+source $REPO/tcl/extract.tcl
 gds read $hg
-load $ht
-select top cell
-extract style ngspice(lvs)
-extract do local
-extract all
-ext2spice lvs
-ext2spice -o $out/h.spice
+if {[catch {extract::cell $ht $out lvs} msg]} { puts "ERROR: \$msg" }
 quit -noprompt
 EOT
+    rm -f "$out/$ht.lvs.spice"
     (cd "$out" && magic -dnull -noconsole -rcfile "$MAGICRC" ext.tcl > ext.log 2>&1)
-    [ -s "$out/h.spice" ] || die "Magic extraction of harness failed: see $out/ext.log"
-    echo "no devices in $top: comparing harness $REF | $top | $REF (Magic-extracted $out/h.spice)"
-    run_netgen "$out/h.spice" "$ht" "$hc" "$ht" "$out/$ht.out"
+    [ -s "$out/$ht.lvs.spice" ] || die "Magic extraction of harness failed: see $out/ext.log"
+    echo "no devices in $top: comparing harness $REF | $top | $REF (Magic-extracted $out/$ht.lvs.spice)"
+    run_netgen "$out/$ht.lvs.spice" "$ht" "$hc" "$ht" "$out/$ht.out"
     verdict "$out/$ht.out"; hv=$v_out
     [ "$v" = match ] && v=$hv
     [ "$hv" = error ] && v=error

@@ -11,10 +11,10 @@ no gate bar).
 usage: /opt/eda/bin/python scripts/mutate.py COMMAND ...
   spacing  IN.gds CELL OUT.gds LAYER [GAP]
         move one LAYER (M1 or GatPoly) polygon towards its nearest neighbour
-        so that their facing edges end GAP um apart (default 0.12, below the
-        kit's M1.b / Gat.b of 0.18). Metal1 rails are never moved.
+        so that their facing edges end GAP um apart (default mut_space, 0.12,
+        below the kit's M1.b / Gat.b of 0.18). Metal1 rails are never moved.
   contact  IN.gds CELL OUT.gds
-        remove the only contact (Cont 6/0) of a GatPoly gate bar (an NMOS bar
+        remove the only contact (Cont.drawing) of a GatPoly gate bar (an NMOS bar
         first, leftmost first, a bar whose net has a pin label before one
         without): the gate then floats. Its Metal1 stays.
         Prints net=<label> (the pin label on that Metal1, '?' if none).
@@ -23,11 +23,12 @@ usage: /opt/eda/bin/python scripts/mutate.py COMMAND ...
         diffusion contacts (a drain) to gate contacts, erase a band of Metal1
         between the two groups, so the gates it drove float.
   ringgap  IN.gds CELL OUT.gds ptap|ntap
-        cut a 0.30 um wide slot through the mid-cell segment of the ptap (or
-        ntap) guard-ring diffusion (Activ 1/0) at the cell's centre line.
+        cut a mut_ring_slot (0.30 um) wide slot through the mid-cell segment
+        of the ptap (or ntap) guard-ring diffusion (Activ.drawing) at the
+        cell's centre line.
         Writes every cell of IN (only CELL damaged).
   swaplabels IN.gds CELL OUT.gds NAME1 NAME2
-        swap the Metal1 pin labels (8/25 texts) NAME1 and NAME2.
+        swap the Metal1 pin labels (Metal1.text) NAME1 and NAME2.
   swapnets IN.spice CELL OUT.spice NET1 NET2
         swap two nets of subckt CELL in a CDL/SPICE netlist (schematic side),
         everywhere in its body and header (the port order keeps its names).
@@ -37,8 +38,8 @@ usage: /opt/eda/bin/python scripts/mutate.py COMMAND ...
         that has one) in a copy of a Liberty file.
   lefpin   IN.lef OUT.lef [--dx DX] CELL:PIN [CELL:PIN...]
         move every PORT RECT of PIN in MACRO CELL right by DX um (default
-        0.30: more than a 0.26 um pin strip, so the RECT leaves its shape;
-        a rail RECT then sticks out of the cell's end).
+        mut_lefpin_shift, 0.30: more than a 0.26 um pin strip, so the RECT
+        leaves its shape; a rail RECT then sticks out of the cell's end).
   drcpack  LIB.gds OUT.gds MANIFEST CELL...
         one GDS (top cell mut_drc) holding, 20 um apart (columns wider for wide cells), each CELL as drawn
         and its spacing-damaged copies CELL_mut_M1 / CELL_mut_GatPoly (where
@@ -46,16 +47,39 @@ usage: /opt/eda/bin/python scripts/mutate.py COMMAND ...
           orig CELL - CELL  <cell bbox, local> <bbox in mut_drc>
           damage CELL RULE DCELL <gap box, local> <gap box in mut_drc> # what
           skip CELL RULE <reason>
+GDS layers by kit layer name and the values above (mut_*) from the one table,
+tech/sehold_values.json (scripts/kitlayers.py); LEF lines walked by
+scripts/lefinfo.py.
 """
 import os
 import sys
 import klayout.db as db
 
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M1pin": (8, 2),
-     "M1txt": (8, 25), "M2": (10, 0), "M2pin": (10, 2), "M2txt": (10, 25),
-     "M3": (30, 0), "M3pin": (30, 2), "M3txt": (30, 25), "pSD": (14, 0), "NWell": (31, 0), "Boundary": (189, 4)}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (layers and values: tech/sehold_values.json)
+import lefinfo  # noqa: E402  (the shared LEF reader)
+
+# the layers used here, by their name in the kit's layer table
+KIT_NAMES = {"Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
+             "M1": "Metal1.drawing", "M1pin": "Metal1.pin", "M1txt": "Metal1.text",
+             "M2": "Metal2.drawing", "M2pin": "Metal2.pin", "M2txt": "Metal2.text",
+             "M3": "Metal3.drawing", "M3pin": "Metal3.pin", "M3txt": "Metal3.text",
+             "pSD": "pSD.drawing", "NWell": "NWell.drawing", "Boundary": "prBoundary.boundary"}
+L = {}   # name -> (layer, datatype), filled from the kit's table on first use
 RULE = {"M1": "M1.b", "GatPoly": "Gat.b"}
-RAIL_W = 0.24     # half rail width: M1 within this of y=0 or y=H is a rail
+
+
+def table(what, name):
+    """kitlayers.ld / kitlayers.value, exit 2 with the table's message on an error."""
+    try:
+        return kitlayers.ld(name) if what == "ld" else kitlayers.value(name)
+    except kitlayers.KitTableError as e:
+        die(str(e))
+
+
+def rail_w():
+    """Half the rail width: Metal1 within this of y=0 or y=H is a rail."""
+    return table("value", "rail_width") / 2
 
 
 def die(msg, code=2):
@@ -98,6 +122,8 @@ def write_all(ly, out):
 
 
 def li(ly, name):
+    if name not in L:
+        L[name] = table("ld", KIT_NAMES[name])
     return ly.layer(*L[name])
 
 
@@ -128,7 +154,8 @@ def box_um(b, dbu):
 def height(ly, cell):
     b = reg(ly, cell, "Boundary").bbox()
     if b.empty():
-        die(f"cell '{cell.name}' has no prBoundary (189/4)")
+        li(ly, "Boundary")
+        die(f"cell '{cell.name}' has no prBoundary ({L['Boundary'][0]}/{L['Boundary'][1]})")
     return b
 
 
@@ -140,7 +167,7 @@ def spacing_damage(ly, cell, layer, gap_um):
     r = reg(ly, cell, layer)
     polys = list(r.each())
     bb = height(ly, cell)
-    rail = round(RAIL_W / dbu)
+    rail = round(rail_w() / dbu)
 
     def movable(p):
         if layer != "M1":
@@ -193,7 +220,7 @@ def cmd_spacing(a):
     src, name, out, layer = a[:4]
     if layer not in RULE:
         die(f"layer '{layer}' not supported (M1 or GatPoly)")
-    gap = float(a[4]) if len(a) > 4 else 0.12
+    gap = float(a[4]) if len(a) > 4 else table("value", "mut_space")
     ly, c = load(src, name)
     flat(ly, c)
     res = spacing_damage(ly, c, layer, gap)
@@ -267,7 +294,7 @@ def cmd_cut(a):
     for s in it:
         if s.is_text():
             txt.append(s.text.trans.disp)
-    pad = round(0.07 / dbu)
+    pad = round(table("value", "mut_cut_margin") / dbu)
     for p in m1.each():
         rp = db.Region(p)
         if any(rp.interacting(db.Region(db.Box(q.x - 1, q.y - 1, q.x + 1, q.y + 1))).count() for q in txt):
@@ -314,7 +341,7 @@ def cmd_ringgap(a):
         na(f"cell '{name}' has no {kind} diffusion")
     b = height(ly, c)
     xm = (b.left + b.right) // 2
-    hw = round(0.15 / dbu)   # 0.30 um slot: wider than Act.b (0.21), so DRC stays clean
+    hw = round(table("value", "mut_ring_slot") / 2 / dbu)   # slot wider than Act.b: DRC stays clean
     # pieces of the ring on the centre line; the mid-cell segment is the one
     # nearest to the cell's middle height
     line = ring & db.Region(db.Box(xm - hw, b.bottom - 10000, xm + hw, b.top + 10000))
@@ -457,7 +484,7 @@ def cmd_lefpin(a):
     if len(a) < 3:
         die("usage: lefpin IN.lef OUT.lef [--dx DX] CELL:PIN [CELL:PIN...]")
     src, out, rest = a[0], a[1], a[2:]
-    dx = 0.30
+    dx = None
     if rest and rest[0] == "--dx":
         if len(rest) < 2:
             die("--dx needs a value")
@@ -470,25 +497,17 @@ def cmd_lefpin(a):
         want[cell] = pin
     if not want:
         die("no CELL:PIN given")
+    if dx is None:
+        dx = table("value", "mut_lefpin_shift")
     if not os.path.isfile(src):
         die(f"LEF '{src}' not found")
     lines = open(src).read().split("\n")
-    mac = pin = None
     n = {}
-    for i, ln in enumerate(lines):
-        t = ln.split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            mac = t[1]
-        elif mac and t[0] == "PIN":
-            pin = t[1]
-        elif mac and t[0] == "END" and len(t) > 1 and t[1] == pin:
-            pin = None
-        elif mac and t[0] == "END" and len(t) > 1 and t[1] == mac:
-            mac = None
-        elif mac in want and pin == want[mac] and t[0] == "RECT":
+    for i, t, c in lefinfo.scan(lines):
+        mac = c.macro
+        if mac in want and c.pin == want[mac] and t[0] == "RECT":
             x0, y0, x1, y1 = (float(v) for v in t[1:5])
+            ln = lines[i]
             ind = ln[:len(ln) - len(ln.lstrip())]
             lines[i] = f"{ind}RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;"
             n[mac] = n.get(mac, 0) + 1
@@ -534,10 +553,10 @@ def cmd_drcpack(a):
             d = ly.create_cell(f"{name}_mut_{layer}")
             d.copy_tree(c)
             d.flatten(True)
-            res = spacing_damage(ly, d, layer, 0.12)
+            res = spacing_damage(ly, d, layer, table("value", "mut_space"))
             if res is None:
                 r = reg(ly, d, layer)
-                rail = round(RAIL_W / dbu)
+                rail = round(rail_w() / dbu)
                 mov = [p for p in r.each() if layer != "M1" or
                        (p.bbox().bottom > rail and p.bbox().top < height(ly, d).top - rail)]
                 if r.count() >= 2 and mov:

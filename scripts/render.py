@@ -14,7 +14,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-DEFAULT_LAYERS = "31/0,1/0,14/0,5/0,6/0,8/0,8/25,189/4"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
+
+# shown by default, by their name in the kit's layer table
+DEFAULT_LAYERS = ["NWell.drawing", "Activ.drawing", "pSD.drawing", "GatPoly.drawing", "Cont.drawing",
+                  "Metal1.drawing", "Metal1.text", "prBoundary.boundary"]
 
 
 def die(msg):
@@ -31,7 +36,7 @@ def kit_require(tool):
 
 
 def main(argv):
-    args, width, scale, only = [], None, 120.0, DEFAULT_LAYERS
+    args, width, scale, only = [], None, 120.0, None
     i = 0
     while i < len(argv):
         a = argv[i]
@@ -67,6 +72,11 @@ def main(argv):
     kit_require("render")
     lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     keep = set()
+    if only is None:
+        try:
+            only = ",".join("%d/%d" % kitlayers.ld(n) for n in DEFAULT_LAYERS)
+        except kitlayers.KitTableError as e:
+            die(str(e))
     for t in only.split(","):
         try:
             l, d = t.split("/")

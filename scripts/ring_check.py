@@ -3,10 +3,10 @@
 usage: /opt/eda/bin/python scripts/ring_check.py [--tap TAPCELL] GDS [cell...]
 
 Per cell, two rings are checked:
-  ptap = Activ (1/0) covered by pSD (14/0), outside NWell (31/0)
+  ptap = Activ covered by pSD, outside NWell
   ntap = Activ inside NWell, not covered by pSD
 and the devices they must enclose:
-  NMOS = Activ outside NWell and pSD (its gates: GatPoly 5/0 over it)
+  NMOS = Activ outside NWell and pSD (its gates: GatPoly over it)
   PMOS = Activ inside NWell and under pSD
 A ring passes when, after merging its diffusion (flattened):
   1. it is exactly one polygon                       (else "missing" / "split")
@@ -24,6 +24,9 @@ holes); a cell with devices needs one closed loop around them.
 A tapless cell (a ring that ends exactly on the cell's left or right boundary
 edge instead of closing on or across it) is checked placed between two tap
 cells (--tap, default sehold_tap from the same GDS), as it is used in a row.
+The layers are the kit's Activ.drawing, pSD.drawing, NWell.drawing,
+GatPoly.drawing, Metal1.drawing/.text and prBoundary.boundary; their GDS numbers
+come from the kit's layer table (scripts/kitlayers.py).
 Prints "OK <cell>" or "FAIL <cell> <ptap|ntap> <reason> <detail>" per fault;
 exits 1 on any fault, 2 on bad input.
 """
@@ -31,7 +34,24 @@ import os
 import sys
 import klayout.db as db
 
-ACTIV, GATPOLY, PSD, NWELL, METAL1, M1TXT, BOUNDARY = (1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (8, 25), (189, 4)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
+
+# the layers of this check, by their name in the kit's layer table
+NAMES = {"ACTIV": "Activ.drawing", "GATPOLY": "GatPoly.drawing", "PSD": "pSD.drawing",
+         "NWELL": "NWell.drawing", "METAL1": "Metal1.drawing", "M1TXT": "Metal1.text",
+         "BOUNDARY": "prBoundary.boundary"}
+ACTIV = GATPOLY = PSD = NWELL = METAL1 = M1TXT = BOUNDARY = None
+
+
+def load_layers():
+    """Set the layer constants from the kit's layer table: {constant: (layer, datatype)}."""
+    try:
+        got = {k: kitlayers.ld(n) for k, n in NAMES.items()}
+    except kitlayers.KitTableError as e:
+        die(str(e))
+    globals().update(got)
+    return got
 
 
 def die(msg):
@@ -166,6 +186,7 @@ def main(argv):
     gds = args[0]
     if not os.path.isfile(gds):
         die(f"GDS file '{gds}' not found")
+    load_layers()
     ly = db.Layout()
     try:
         ly.read(gds)

@@ -1,9 +1,10 @@
 #!/opt/eda/bin/python
 """Structural DC check of a cell's wells and taps from its layout (klayout.db).
 
-Extracts the connectivity of NWell (31/0), Activ (1/0) split by pSD (14/0)
-into ptap (p+ outside NWell) and ntap (n+ inside NWell), Cont (6/0) and
-Metal1 (8/0) with the Metal1 pin labels (8/25), and checks:
+Extracts the connectivity of NWell, Activ split by pSD into ptap (p+ outside
+NWell) and ntap (n+ inside NWell), Cont and Metal1 with the Metal1 pin labels
+(Metal1.text), and checks (GDS layer numbers from the kit's layer table by
+name, scripts/kitlayers.py):
   - the VDD and VSS labels exist and sit on two distinct nets;
   - every NWell region and every ntap lies on the VDD net;
   - every ptap (substrate tie) lies on the VSS net;
@@ -16,6 +17,8 @@ usage: tap_conn.py CELL.gds TOPCELL     (exit 0 pass, 1 fail, 2 bad input)
 """
 import sys, os
 import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
 
 
 def main(gds, top):
@@ -25,10 +28,15 @@ def main(gds, top):
     c = ly.cell(top)
     if c is None:
         print("tap_conn: ERROR: top cell %s not in %s" % (top, gds)); return 2
+    try:
+        kl = {n: kitlayers.ld(n + ".drawing") for n in ("NWell", "Activ", "pSD", "Cont", "Metal1", "GatPoly")}
+        kl["Metal1.text"] = kitlayers.ld("Metal1.text")
+    except kitlayers.KitTableError as e:
+        print("tap_conn: ERROR: %s" % e); return 2
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, c, []))
     g = lambda a, b: l2n.make_layer(ly.layer(a, b), "l%d_%d" % (a, b))
-    nwell, activ, psd, cont, m1, gpoly = g(31, 0), g(1, 0), g(14, 0), g(6, 0), g(8, 0), g(5, 0)
-    m1lbl = l2n.make_text_layer(ly.layer(8, 25), "m1lbl")
+    nwell, activ, psd, cont, m1, gpoly = (g(*kl[n]) for n in ("NWell", "Activ", "pSD", "Cont", "Metal1", "GatPoly"))
+    m1lbl = l2n.make_text_layer(ly.layer(*kl["Metal1.text"]), "m1lbl")
     diff = activ - gpoly          # gate area splits source/drain, as in a MOS
     ptap = (diff & psd) - nwell
     ntap = (diff & nwell) - psd

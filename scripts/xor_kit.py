@@ -2,10 +2,11 @@
 
 usage: /opt/eda/bin/python scripts/xor_kit.py [--ref REF.gds] GDS [cell...]
 
-Two cells are "equal" when the XOR of Activ (1/0), GatPoly (5/0) and Metal1
-(8/0), flattened and merged, is empty with both cells' origins at (0,0) (and,
-if a cell's prBoundary 189/4 does not start at the origin, also with the
-boundaries' lower-left corners aligned). A pair is XORed in full only when
+Two cells are "equal" when the XOR of Activ, GatPoly and Metal1 (drawing),
+flattened and merged, is empty with both cells' origins at (0,0) (and, if a
+cell's prBoundary does not start at the origin, also with the boundaries'
+lower-left corners aligned). GDS layer numbers come from the kit's layer table
+by these names (scripts/kitlayers.py). A pair is XORed in full only when
 every layer has the same bounding box and area (a cheap pre-filter that can
 only skip pairs whose XOR is certainly non-empty).
 
@@ -18,8 +19,24 @@ import sys
 import time
 import klayout.db as db
 
-LAYERS = [(1, 0, "Activ"), (5, 0, "GatPoly"), (8, 0, "Metal1")]
-BOUNDARY = (189, 4)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kitlayers  # noqa: E402  (GDS layers by kit name: tech/sehold_values.json)
+
+# the layers compared, and the boundary, by their name in the kit's layer table
+LAYER_NAMES = ["Activ.drawing", "GatPoly.drawing", "Metal1.drawing"]
+BOUNDARY_NAME = "prBoundary.boundary"
+LAYERS = BOUNDARY = None    # [(layer, datatype, name)], (layer, datatype): load_layers()
+
+
+def load_layers():
+    """Set LAYERS and BOUNDARY from the kit's layer table; returns them."""
+    global LAYERS, BOUNDARY
+    try:
+        LAYERS = [kitlayers.ld(n) + (n.split(".")[0],) for n in LAYER_NAMES]
+        BOUNDARY = kitlayers.ld(BOUNDARY_NAME)
+    except kitlayers.KitTableError as e:
+        die(str(e))
+    return LAYERS, BOUNDARY
 
 
 def die(msg):
@@ -95,6 +112,7 @@ def main(argv):
         kit_require("xor_kit")
         ref = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
     t0 = time.time()
+    load_layers()
     ly = load(args[0])
     kit = load(ref)
     if abs(ly.dbu - kit.dbu) > 1e-12:

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
 # Mutation tests of the simulation gate: each damaged input must make
-# sim/run_sim.py report a failed check (exit 1; exit 2 = tool/input error
+# sim/run_sim.tcl report a failed check (exit 1; exit 2 = tool/input error
 # does not count). Damaged copies are written under build/sim/mut/.
 set -u
 cd "$(dirname "$0")/.."
 m=build/sim/mut; rm -rf "$m"; mkdir -p "$m"
 expect_fail() {  # name, run_sim args...
     local name=$1; shift
-    python3 sim/run_sim.py "$@" --out "$m/$name" > "$m/$name.log" 2>&1; local rc=$?
+    tclsh sim/run_sim.tcl "$@" --out "$m/$name" > "$m/$name.log" 2>&1; local rc=$?
     if [ $rc = 1 ]; then echo "ok   $name: detected ($(grep -m1 '^FAIL' "$m/$name.log"))"; return 0; fi
     echo "FAIL $name: run_sim exit $rc, expected 1 (check failed); log $m/$name.log"; tail -5 "$m/$name.log"; return 1
 }

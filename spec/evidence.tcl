@@ -16,7 +16,8 @@
 #   liberty CELL CORNERS PATS  views/lib/sehold_CORNER.lib of every corner holds cell (CELL),
 #                              whose group matches every regexp of PATS ({label regexp ...})
 #   verilog CELL SPECIFY       views/verilog/*.v: module CELL (with a specify block in its
-#                              body or in a file it includes, when SPECIFY is 1)
+#                              body or in a file it includes, when SPECIFY is 1, whose
+#                              macros, its numbers, the file or a file it includes defines)
 #   datasheet CELL             docs/datasheets/CELL.md, "# CELL", made by `make datasheets`
 #   gate NAMES ?REGEXP?        a line of tests/gate.d/*.list named one of NAMES whose command
 #                              matches REGEXP (the gate must pass for a landing)
@@ -106,7 +107,7 @@ proc evidence::check_built {root cell} {
     set t [text $root cells/cells.tcl]
     if {$t eq ""} { return "cells/cells.tcl does not exist" }
     set ip [interp create -safe]
-    set rc [catch { $ip eval $t; $ip eval {dict keys $sehold::CELLS} } cells]
+    set rc [catch { $ip eval $t; $ip eval {dict keys $sehold::MANIFEST} } cells]
     interp delete $ip
     if {$rc} { return "cells/cells.tcl does not load: $cells" }
     if {$cell ni $cells} { return "cells/cells.tcl does not declare $cell (make does not build it)" }
@@ -128,46 +129,60 @@ proc evidence::check_cdl {root cell pins} {
 
 proc evidence::quote {s} { regsub -all {[][\\.^$*+?(){}|]} $s {\\&} }
 
-# MACRO CELL of views/lef/sehold.lef -> its text, "" when absent
-proc evidence::lef_macro {root cell} {
-    set t [text $root views/lef/sehold.lef]
-    set q [quote $cell]
-    if {![regexp -line -indices "^\\s*MACRO\\s+$q\\s*\$" $t m]} { return "" }
-    if {![regexp -line -indices -start [lindex $m 1] "^\\s*END\\s+$q\\s*\$" $t e]} { return "" }
-    return [string range $t [lindex $m 0] [lindex $e 1]]
+# the one LEF reader, tcl/lef.tcl: the judge's own (beside spec/), else the judged
+# root's; a copy of the spec made without tcl/ (spec/itemtest.tcl's copies) is judged
+# from the repository it is run in, which has it
+set ::evidence::LEF_TCL [file join [file dirname [file dirname [file normalize [info script]]]] tcl lef.tcl]
+proc evidence::lef_reader {root} {
+    variable LEF_TCL
+    if {[info commands ::lef::parse] ne ""} return
+    foreach p [list $LEF_TCL [file join $root tcl lef.tcl]] {
+        if {[file isfile $p]} { uplevel #0 [list source $p]; return }
+    }
+    error "the LEF reader tcl/lef.tcl is neither beside spec/ ($LEF_TCL) nor in $root"
 }
 
-# SITE name -> height of views/lef/sehold_tech.lef
+# MACRO CELL of views/lef/sehold.lef -> its dict (tcl/lef.tcl: pins, site, size),
+# "" when absent or not closed by END CELL
+proc evidence::lef_macro {root cell} {
+    lef_reader $root
+    set m [lef::macro [file join $root views/lef/sehold.lef] $cell]
+    if {$m eq {} || ![dict get $m end]} { return "" }
+    return $m
+}
+
+# SITE name -> height of views/lef/sehold_tech.lef (as written)
 proc evidence::sites {root} {
-    set r {}; set in ""
-    foreach l [split [text $root views/lef/sehold_tech.lef] \n] {
-        if {[regexp {^\s*SITE\s+(\S+)\s*$} $l -> n]} { set in $n; continue }
-        if {$in ne "" && [regexp {^\s*SIZE\s+\S+\s+BY\s+(\S+)\s*;} $l -> h]} { dict set r $in $h }
-        if {[regexp {^\s*END\s+(\S+)\s*$} $l -> n] && $n eq $in} { set in "" }
+    set r {}
+    if {![exists $root views/lef/sehold_tech.lef]} { return $r }
+    lef_reader $root
+    dict for {n s} [lef::sites [file join $root views/lef/sehold_tech.lef]] {
+        if {[llength [dict get $s size]] == 2} { dict set r $n [lindex [dict get $s size] 1] }
     }
     return $r
 }
 
 proc evidence::check_site {root height} {
     if {![exists $root views/lef/sehold_tech.lef]} { return "views/lef/sehold_tech.lef does not exist" }
-    set s [sites $root]
+    if {[catch {sites $root} s]} { return "views/lef/sehold_tech.lef: $s" }
     dict for {n h} $s { if {abs($h - $height) < 1e-6} { return "" } }
     return "views/lef/sehold_tech.lef has no SITE $height um high (sites: [join [lmap {n h} $s {string cat "$n $h"}] {, }])"
 }
 
 proc evidence::check_lef {root cell pins height} {
     if {![exists $root views/lef/sehold.lef]} { return "views/lef/sehold.lef does not exist" }
-    set m [lef_macro $root $cell]
+    if {[catch {lef_macro $root $cell} m]} { return "views/lef/sehold.lef: $m" }
     if {$m eq ""} { return "views/lef/sehold.lef has no MACRO $cell" }
-    set got [lmap {- p} [regexp -all -inline -line {^\s*PIN\s+(\S+)\s*$} $m] {set p}]
+    set got [dict keys [dict get $m pins]]
     if {[lsort $got] ne [lsort $pins]} { return "views/lef/sehold.lef: MACRO $cell has pins [join $got { }], the item needs [join $pins { }]" }
-    if {![regexp -line {^\s*SITE\s+(\S+)\s*;} $m -> site]} { return "views/lef/sehold.lef: MACRO $cell names no SITE" }
-    set s [sites $root]
+    set site [dict get $m site]
+    if {$site eq ""} { return "views/lef/sehold.lef: MACRO $cell names no SITE" }
+    if {[catch {sites $root} s]} { return "views/lef/sehold_tech.lef: $s" }
     if {![dict exists $s $site]} { return "views/lef/sehold.lef: MACRO $cell is on SITE $site, which views/lef/sehold_tech.lef does not define" }
     if {abs([dict get $s $site] - $height) > 1e-6} {
         return "views/lef/sehold.lef: MACRO $cell is on SITE $site, [dict get $s $site] um high, the item needs $height um"
     }
-    if {![regexp {SIZE\s+\S+\s+BY\s+(\S+)\s*;} $m -> h] || abs($h - $height) > 1e-6} {
+    if {[llength [set h [lindex [dict get $m size] 1]]] != 1 || abs($h - $height) > 1e-6} {
         return "views/lef/sehold.lef: MACRO $cell SIZE is not $height um high"
     }
     return ""
@@ -214,8 +229,19 @@ proc evidence::check_verilog {root cell specify} {
         foreach {- inc} [regexp -all -inline {`include\s+"([^"]+)"} $body] {
             append body \n [text $root [file join [file dirname $rel] $inc]]
         }
-        if {[regexp {\mspecify\M(?:.|\n)*?\mendspecify\M} $body]} { return "" }
-        return "$rel: module $cell has no specify block"
+        if {![regexp {\mspecify\M(?:.|\n)*?\mendspecify\M} $body sp]} { return "$rel: module $cell has no specify block" }
+        # its numbers: each macro it names (`CELL_..., sehold_specify.vh) defined
+        # in the file or a file the file includes
+        regsub -all -line {//.*$} $t {} defs
+        foreach {- inc} [regexp -all -inline {`include\s+"([^"]+)"} $defs] {
+            append defs \n [regsub -all -line {//.*$} [text $root [file join [file dirname $rel] $inc]] {}]
+        }
+        foreach {- n} [regexp -all -inline {`(\w+)} $sp] {
+            if {![regexp "`define\\s+[quote $n]\\M" $defs]} {
+                return "$rel: the specify block of module $cell names `$n, defined neither in $rel nor in a file it includes"
+            }
+        }
+        return ""
     }
     return "views/verilog/*.v has no module $cell"
 }
@@ -269,7 +295,10 @@ proc evidence::check_block {root cell} {
         if {[regexp -line "^\\s*$q\\s+\\S+\\s*\\(" $t]} { return "" }
     }
     if {[regexp "\\m$q\\M" [text $root block/flow.tcl]]} { return "" }
-    return "the gate's block (tests/cases/block/*.v, block/flow.tcl) does not use $cell"
+    # a physical cell the flow places by its kind (fill: cells/cells.tcl):
+    # the block report's count of it
+    if {[regexp -line "^\\|\\s*$q\\s*\\|\\s*(\\d+)\\s*\\|" [text $root reports/block.md] -> n] && $n > 0} { return "" }
+    return "the gate's block (tests/cases/block/*.v, block/flow.tcl, reports/block.md) does not use $cell"
 }
 
 proc evidence::check_report {root path target} {

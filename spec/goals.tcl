@@ -100,26 +100,20 @@ goal inv_x1_fo4 {
 # ---- Synchronisers, reports/metastability.md: every corner/temperature the
 # sweep is asked to measure (META_POINTS of mk/meta.mk, read from there, so
 # that a point the report loses shows up as "not measured"); the
-# synchronisers and their stage counts from the cell list (cells/cells.tcl:
-# "sync WIDTH STYLE STAGES").
+# synchronisers and their stage counts from the cell manifest (cells/cells.tcl,
+# tcl/manifest.tcl).
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 proc rfile {path} { set f [open $path]; set t [read $f]; close $f; return $t }
 if {![regexp -line {^META_POINTS\s*:=\s*(.*)$} [rfile $ROOT/mk/meta.mk] -> pts]} {
     error "spec/goals.tcl: no META_POINTS in mk/meta.mk"
 }
 set META_POINTS [lmap p $pts { split $p _ }]
-# the corners written to views/lib (LIB_CORNERS of char/common.tcl)
-if {![regexp {variable LIB_CORNERS \{([^\}]*)\}} [rfile $ROOT/char/common.tcl] -> LIB_CORNERS]} {
-    error "spec/goals.tcl: no LIB_CORNERS in char/common.tcl"
-}
-namespace eval sehold {}
-source $ROOT/cells/cells.tcl
-set SYNCS {}; set SYNC2 {}
-dict for {c spec} $sehold::CELLS {
-    if {[lindex $spec 0] ne "sync"} continue
-    lappend SYNCS $c
-    if {[lindex $spec 3] == 2} { lappend SYNC2 $c }
-}
+# the corners written to views/lib (LIB_CORNERS of tcl/corners.tcl)
+source $ROOT/tcl/corners.tcl
+set LIB_CORNERS $corners::LIB_CORNERS
+source $ROOT/tcl/manifest.tcl
+set SYNCS [manifest::cells -kind sync]
+set SYNC2 [lmap c $SYNCS { expr {[manifest::get $c stages] == 2 ? $c : [continue]} }]
 proc tname {t} { string map {- m} $t }
 
 # First-stage tau <= 0.5 x sg13g2_dfrbp_1's at the same corner and temperature,
@@ -235,7 +229,7 @@ goal block_rail_check {
 }
 
 # ---- Independent re-simulation of every Liberty corner, reports/xcheck.md
-# (the corners written to views/lib: LIB_CORNERS of char/common.tcl)
+# (the corners written to views/lib: LIB_CORNERS of tcl/corners.tcl)
 foreach lib $LIB_CORNERS {
     goal xcheck_$lib [list \
         what   "xcheck of views/lib/sehold_$lib.lib: entries that FAIL" \
@@ -282,32 +276,38 @@ set H2 10.08
 # runs at tt (META_POINTS of mk/meta.mk: the users' -40 C to 150 C)
 set TEMPS [lmap pt $META_POINTS { expr {[lindex $pt 0] eq "tt" ? [lindex $pt 1] : [continue]} }]
 
-# What a cell of each kind must show: its pins (named by the brief and its
-# issues), the Liberty content that makes it that kind of cell (regexps on its
-# cell group), and whether its Verilog model carries a specify block.
+# What a cell of each kind must show: its pins (the manifest's pins of the
+# kind, cells/cells.tcl KINDS, named by the brief and its issues), the Liberty
+# content that makes it that kind of cell (regexps on its cell group), and
+# whether its Verilog model carries a specify block. Fill and tap cells are
+# judged alike (phys).
 set TT {timing_type\s*:\s*"?}
 set KIND [dict create \
-    comb    [dict create pins {A Y VDD VSS} specify 1 lib [list "timing arc from A" {related_pin\s*:\s*"A"}]] \
-    tie     [dict create pins {Y VDD VSS} specify 0 lib [list "constant function on Y" {function\s*:\s*"[01]"}]] \
-    phys    [dict create pins {VDD VSS} specify 0 lib {}] \
-    flop    [dict create pins {D CLK Q VDD VSS} specify 1 lib [list "ff group" {\mff\s*\(} \
+    comb    [dict create specify 1 lib [list "timing arc from A" {related_pin\s*:\s*"A"}]] \
+    tie     [dict create specify 0 lib [list "constant function on Y" {function\s*:\s*"[01]"}]] \
+    phys    [dict create specify 0 lib {}] \
+    flop    [dict create specify 1 lib [list "ff group" {\mff\s*\(} \
                 "setup arc" ${TT}setup_rising "hold arc" ${TT}hold_rising "CLK->Q arc" ${TT}rising_edge]] \
-    sync    [dict create pins {D CLK Q VDD VSS} specify 1 lib [list \
+    sync    [dict create specify 1 lib [list \
                 "setup arc" ${TT}setup_rising "hold arc" ${TT}hold_rising "CLK->Q arc" ${TT}rising_edge]] \
-    rsync   [dict create pins {CLK RESET_B Q VDD VSS} specify 1 lib [list "RESET_B->Q clear arc" ${TT}clear \
+    rsync   [dict create specify 1 lib [list "RESET_B->Q clear arc" ${TT}clear \
                 "recovery of RESET_B" ${TT}recovery_rising "removal of RESET_B" ${TT}removal_rising \
                 "minimum pulse width" ${TT}min_pulse_width "CLK->Q arc" ${TT}rising_edge]] \
-    rfilter [dict create pins {RESET_B_IN RESET_B_OUT VDD VSS} specify 1 lib [list \
+    rfilter [dict create specify 1 lib [list \
                 "arc from RESET_B_IN" {related_pin\s*:\s*"RESET_B_IN"}]] \
 ]
-# the kinds of the builders in cells/cells.tcl
-set KIND_OF {inv comb buf comb tie tie fill phys tap phys acff flop tgff flop sync sync}
+set PHYS {fill phys tap phys}
+dict for {k v} $sehold::KINDS {
+    set pins {}
+    foreach {n dir role} [concat [dict get $v pins] $sehold::SUPPLIES] { lappend pins $n }
+    dict set KIND [expr {[dict exists $PHYS $k] ? [dict get $PHYS $k] : $k}] pins $pins
+}
 
 # The brief's cells. First those still to come, named as the brief and their
 # issues ask for them: this declaration is the requirement, and it stays the
 # one judged once cells/cells.tcl builds the cell (its kind, stages and height
 # are what the cell must show). Then every other cell cells/cells.tcl builds
-# (Release 1), of the kind of its builder, single height.
+# (Release 1), of its declared kind, stages and height.
 set BRIEF {}
 set DECLARED {}
 foreach {c k st h opt what} [list \
@@ -320,13 +320,14 @@ foreach {c k st h opt what} [list \
 ] {
     dict set DECLARED $c [dict create kind $k stages $st height $h option $opt what $what]
 }
-dict for {c spec} $sehold::CELLS {
+foreach c [manifest::cells] {
     if {[dict exists $DECLARED $c]} continue
-    set b [lindex $spec 0]
-    if {![dict exists $KIND_OF $b]} { error "spec/goals.tcl: cells/cells.tcl builder '$b' of $c has no kind here (KIND_OF), and $c is not declared among the brief's cells" }
-    set k [dict get $KIND_OF $b]
-    dict set BRIEF $c [dict create kind $k stages [expr {$k eq "sync" ? [lindex $spec 3] : $k eq "flop"}] \
-        height $H1 option 0 what "$k cell of Release 1 (cells/cells.tcl builder $b)"]
+    set b [lindex [manifest::get $c builder] 0]
+    set k [manifest::get $c kind]
+    if {[dict exists $PHYS $k]} { set k [dict get $PHYS $k] }
+    if {![dict exists $KIND $k]} { error "spec/goals.tcl: kind '$k' of $c (cells/cells.tcl) has no requirement here (KIND), and $c is not declared among the brief's cells" }
+    dict set BRIEF $c [dict create kind $k stages [manifest::get $c stages] \
+        height [manifest::get $c height] option 0 what "$k cell of Release 1 (cells/cells.tcl builder $b)"]
 }
 set BRIEF [dict merge $BRIEF $DECLARED]
 proc brief {args} {

@@ -47,7 +47,7 @@ proc append_file {file text} { wfile $file "[rfile $file]$text" }
 
 # ---- the base copy: what the judge reads
 set B $W/base
-foreach p {spec cells cdl views docs/datasheets reports mk tests/gate.d tests/cases/block block/flow.tcl Makefile char/common.tcl} {
+foreach p {spec cells tcl/manifest.tcl tcl/corners.tcl tcl/lef.tcl cdl views docs/datasheets reports mk tests/gate.d tests/cases/block block/flow.tcl Makefile char/common.tcl} {
     file mkdir [file dirname $B/$p]
     file copy $repo/$p $B/$p
 }
@@ -90,6 +90,13 @@ proc group {t i} {
     }
     error "itemtest: unbalanced group"
 }
+# declare CELL in the copy's manifest as a copy of REF's declaration
+proc declare_cell {d cell} {
+    global REF
+    set t [rfile $d/cells/cells.tcl]
+    if {![regexp -line "^sehold::cell $REF .*\$" $t line]} { error "itemtest: no declaration of $REF in cells/cells.tcl" }
+    wfile $d/cells/cells.tcl "$t\n[string map [list $REF $cell] [string trimright $line { \\}]]\n"
+}
 proc plant_cell {d {skip {}}} {
     global TC REF
     set map [list $REF $TC]
@@ -97,7 +104,7 @@ proc plant_cell {d {skip {}}} {
     edit $d/spec/goals.tcl "foreach {c k st h opt what} \[list \\\n" \
         "foreach {c k st h opt what} \[list \\\n    $TC flop 1 \$H1 0 \"throw-away cell of spec/itemtest.tcl\" \\\n"
     if {"built" ni $skip} {
-        edit $d/cells/cells.tcl "        $REF \{tgff 23\} \\\n" "        $REF \{tgff 23\} \\\n        $TC \{tgff 23\} \\\n"
+        declare_cell $d $TC
     }
     if {"cdl" ni $skip} { wfile $d/cdl/$TC.cdl [string map $map [rfile $d/cdl/$REF.cdl]] }
     if {"lef" ni $skip} {
@@ -117,6 +124,10 @@ proc plant_cell {d {skip {}}} {
         set t [rfile $d/views/verilog/sehold.v]
         regexp -indices "\nmodule $REF .*?\nendmodule\n" $t m
         append_file $d/views/verilog/sehold.v [string map $map [string range $t {*}$m]]
+        # its numbers, as make verilog-delays writes them
+        set g [rfile $d/views/verilog/sehold_specify.vh]
+        set defs [join [regexp -all -inline -line "^`define ${REF}_.*\$" $g] \n]
+        edit $d/views/verilog/sehold_specify.vh "\n`endif" "\n[string map $map $defs]\n`endif"
     }
     if {"datasheet" ni $skip} { wfile $d/docs/datasheets/$TC.md [string map $map [rfile $d/docs/datasheets/$REF.md]] }
     if {"gate" ni $skip} {
@@ -189,7 +200,7 @@ check "claim by a status key: the error names the key" [string match "*item temp
 check "claim by a status key: nothing written" [expr {![file exists $d/out.unmet.md] && ![file exists $d/out.goals.md]}]
 
 set d [case claim_buildlist]
-edit $d/cells/cells.tcl "        $REF \{tgff 23\} \\\n" "        $REF \{tgff 23\} \\\n        sehold_rsync2_tgff \{tgff 23\} \\\n"
+declare_cell $d sehold_rsync2_tgff
 set r [judge $d]
 check "claim by the build list alone: cell_sehold_rsync2_tgff NOT BUILT" [expr {[st $r cell_sehold_rsync2_tgff] eq "NOT BUILT"}] [st $r cell_sehold_rsync2_tgff]
 check "claim by the build list alone: 1 of 8 pieces found, the LEF named missing" \
@@ -234,12 +245,13 @@ short lib_corner {}       {set f [lindex [lsort [glob $d/views/lib/*.lib]] 0]; w
 short lib_arc   {}        {foreach f [glob $d/views/lib/*.lib] { set t [rfile $f]; set i [string first "cell ($TC)" $t]; wfile $f "[string range $t 0 $i-1][string map {hold_rising hold_falling} [string range $t $i end]]" }} $V "*has no hold arc in cell $TC*" $C
 short vlog_none verilog   "" $V "*views/verilog/*.v has no module $TC*" $C
 short vlog_spec {}        {set t [rfile $d/views/verilog/sehold.v]; set i [string last "module $TC " $t]; wfile $d/views/verilog/sehold.v "[string range $t 0 $i-1][string map {specify specifx} [string range $t $i end]]"} $V "*module $TC has no specify block*" $C
+short vlog_num  {}        {edit $d/views/verilog/sehold_specify.vh "`define ${TC}_CLK_Q " "`define ${TC}_CLK_QX "} $V "*the specify block of module $TC names `${TC}_CLK_Q, defined neither in views/verilog/sehold.v nor in a file it includes*" $C
 short ds_none   datasheet "" $V "*docs/datasheets/$TC.md does not exist*" $C
 short ds_head   {}        {edit $d/docs/datasheets/$TC.md "# $TC\n" "# ${TC}_x\n"} $V "*does not start with '# $TC'*" $C
 short gate_none {}        {edit $d/tests/gate.d/zz_gatecell.list "lvs_netgen_$TC|" "lvs_netgen_${TC}x|"} $C "*no gate line lvs_netgen_$TC in tests/gate.d/\*.list*" $V
 short gate_cmd  {}        {edit $d/tests/gate.d/zz_gatecell.list "ff_func_ss_$TC|true $TC" "ff_func_ss_$TC|true ${TC}x"} $C "*gate line ff_func_ss_$TC (tests/gate.d/zz_gatecell.list:4) does not match*" $V
 short gate_off  {}        {edit $d/tests/gate.d/zz_gatecell.list "ff_func_tt_$TC|" "# ff_func_tt_$TC|"} $C "*gate line ff_func_tt_$TC is commented out*" $V
-short block     block     "" $C "*the gate's block (tests/cases/block/\*.v, block/flow.tcl) does not use $TC*" $V
+short block     block     "" $C "*the gate's block (tests/cases/block/\*.v, block/flow.tcl, reports/block.md) does not use $TC*" $V
 # ... and the double-height macro just inside: declared double height, on the 10.08 um SITE
 set d [case dh_inside]
 plant_cell $d

@@ -42,13 +42,13 @@ namespace eval ::kit {
         drc         {{klayout_drc} {scripts/drc_check.py, block/signoff.py drc}} \
         lvs_klayout {{klayout_lvs} {scripts/lvs_klayout.py, block/signoff.py lvs}} \
         lvs_netgen  {{netgen magic} {scripts/lvs_netgen.sh (Magic extracts the fill/tap harness)}} \
-        sim         {{ngspice} {sim/run_sim.py}} \
+        sim         {{ngspice} {sim/run_sim.tcl, sim/limits.tcl}} \
         char        {{ngspice std_lef std_lib_typ} {char/char.tcl (kit LEF and Liberty: calibration cells, -index kit)}} \
         resim       {{ngspice} {char/resim.tcl}} \
         lib_report  {{std_lib} {char/report.tcl (make lib-report: sehold beside the kit Liberty)}} \
         bench       {{ngspice std_cdl std_lef std_verilog} {bench/ff/sim.tcl: bench/ff/*.tcl, bench/meta/*.tcl (kit flops as reference)}} \
-        cells_bench {{ngspice} {bench/cells/bench.tcl}} \
-        kit_extract {{magic std_gds std_cdl} {char/, bench/ff/, bench/cells/kit_extract.tcl}} \
+        cells_bench {{ngspice std_cdl} {bench/cells/bench.tcl (kit cells: pin order from the kit CDL)}} \
+        kit_extract {{magic std_gds} {tcl/kit_extract.tcl (make build/kit/CELL.pex.spice, mk/kit.mk)}} \
         xcheck      {{ngspice} {xcheck/ (xsp::kit_check)}} \
         xor_kit     {{std_gds} {scripts/xor_kit.py}} \
         render      {{klayout_lyp} {scripts/render.py}} \

@@ -5,6 +5,9 @@
 # against the kit rule it satisfies. All coordinates are microns, origin at
 # the cell's lower-left boundary corner.
 
+# the one Magic extraction (extract::cell): tcl/extract.tcl
+source [file join [file dirname [file normalize [info script]]] extract.tcl]
+
 namespace eval sehold {
     # --- site and rails ------------------------------------------------
     variable SITE_W   0.48      ;# site width = Metal2 pitch
@@ -284,23 +287,9 @@ proc sehold::finish {builddir} {
     gds write $tmp/$c.gds
     # LEF abstract: pins from the port shapes, other Metal1 as OBS
     lef write $tmp/$c.lef -pinonly
-    # Extraction for LVS (netgen) and for simulation (C parasitics)
-    set cwd [pwd]
-    cd $tmp
-    extract style ngspice(lvs)
-    extract do local
-    extract all
-    ext2spice lvs
-    ext2spice -o $c.lvs.spice
-    extract style ngspice()
-    extract do local
-    extract do capacitance
-    extract do coupling
-    extract all
-    ext2spice cthresh 0
-    ext2spice rthresh 0
-    ext2spice -o $c.pex.spice
-    cd $cwd
+    # Extraction for LVS (netgen) and for simulation (C parasitics): the one
+    # extraction procedure (tcl/extract.tcl)
+    if {[catch {extract::cell $c $tmp {lvs pex}} msg]} { fail $msg }
     foreach {f d} [list $c.gds gds $c.lef lef $c.lvs.spice spice $c.pex.spice spice] {
         if {![file exists $tmp/$f]} { fail "$c: $f was not written" }
     }

@@ -13,6 +13,9 @@ jobs=${GATE_JOBS:-$(nproc)}
 only=${GATE_ONLY:-.}
 list=$(cat tests/gate.d/*.list | grep -v '^\s*#' | grep -v '^\s*$' | grep -E "^[^|]*($only)[^|]*\|" || true)
 n=$(printf '%s\n' "$list" | grep -c . || true)
+# two lines of one name would run at once into the same log and result
+dups=$(printf '%s\n' "$list" | grep . | cut -d'|' -f1 | sort | uniq -d)
+if [ -n "$dups" ]; then echo "gate: check names listed twice in tests/gate.d/*.list: $(echo $dups)"; echo "0 passed, 1 failed"; exit 1; fi
 [ "$n" -gt 0 ] || { echo "gate: no check matched"; echo "0 passed, 1 failed"; exit 1; }
 echo "gate: $n checks, $jobs in parallel; logs in $out/"
 start=$(date +%s)

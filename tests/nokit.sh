@@ -47,7 +47,7 @@ commands() {
         extract)     echo "bash tests/mutation/extract.sh build/gds/$C.gds $C $T/ext" ;;
         char)        echo "tclsh char/char.tcl -cell $C -corner tt_1p20V_27C -work $T/work -out $T/frag/$C.frag" ;;
         resim)       echo "tclsh char/resim.tcl -cells $C" ;;
-        sim)         echo "python3 sim/run_sim.py $C tt --out $T/sim" ;;
+        sim)         echo "tclsh sim/run_sim.tcl $C tt --out $T/sim" ;;
         ff_bench)    echo "tclsh bench/ff/func.tcl $FF tt"
                      echo "tclsh bench/ff/ff.tcl $FF $T/ff/$FF.txt" ;;
         meta)        echo "tclsh bench/meta/gate.tcl remeasure $FF tt 27"

@@ -68,6 +68,8 @@
 set XDIR [file dirname [file normalize [info script]]]
 source $XDIR/spice.tcl
 source $XDIR/tolerances.tcl
+# what a cell is (its stage count): the manifest, cells/cells.tcl (a declared fact, no shared code path)
+source [file join $XDIR .. tcl manifest.tcl]
 
 namespace eval xr {
     variable nok 0
@@ -290,7 +292,7 @@ proc xr::cells_report {file only} {
     }
 }
 proc xr::keep {cell only} {
-    expr {[string match sehold_* $cell] && (![llength $only] || $cell in $only)}
+    expr {[manifest::has $cell] && ![manifest::is_kit $cell] && (![llength $only] || $cell in $only)}
 }
 
 # ---------------------------------------------------------------- flops.md
@@ -334,7 +336,7 @@ proc xr::ff_ctx {cond cell} {
     lassign [netlist $cell] net ports
     foreach p {D CLK Q VDD VSS} { if {$p ni $ports} { xsp::fail "$cell: no port $p ($ports)" } }
     if {[llength $ports] != 5} { xsp::fail "$cell: ports '$ports': only D CLK Q VDD VSS are benched" }
-    set N [expr {[regexp {^sehold_sync(\d+)_} $cell -> n] ? $n : 1}]
+    set N [manifest::get $cell stages]
     set ctx [dict create cell $cell cond $cond N $N pairs {} probes {}]
     if {$N > 1} {
         set pairs [latch_pairs $net $ports]

@@ -2,10 +2,14 @@
 #
 # usage: tclsh bench/cells/bench.tcl CELL NETLIST OUTDIR
 #
-# CELL is a sehold or kit cell of bench/cells/pairs.txt (its kind and pins
-# come from there). NETLIST is its C-extracted netlist (.subckt CELL ...);
-# the extracted sg13_lv_* subckt calls get pre_layout=0 (the model would
-# otherwise add its own estimated parasitics on top of the extracted ones).
+# CELL is a sehold cell of the cell report (bench cells in cells/cells.tcl)
+# or its kit counterpart (its kind and pins come from there). NETLIST is its
+# C-extracted netlist: a sehold cell's .subckt CELL, or a kit cell's flat
+# deck (build/kit/CELL.pex.spice, wrapped in .subckt with the kit CDL's pin
+# order); the extracted sg13_lv_* subckt calls get pre_layout=0 (the model
+# would otherwise add its own estimated parasitics on top of the extracted
+# ones). Netlist preparation and ngspice run: tcl/spice.tcl (spice::prep,
+# spice::run).
 # Corner: mos_tt, VDD 1.20 V, 27 C.
 #
 # logic bench (FO4):
@@ -32,37 +36,26 @@ set here [file dirname [file normalize [info script]]]
 # the kit files this bench uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
 source [file join $here .. .. tcl kit.tcl]
 kit::require cells_bench
-set pdkroot $env(PDK_ROOT)
+source [file join $here .. .. tcl spice.tcl]
 set VDD 1.2
 
-# --- look the cell up in pairs.txt
-set kind ""
-set f [open $here/pairs.txt]
-while {[gets $f line] >= 0} {
-    if {[regexp {^\s*#} $line] || [string trim $line] eq ""} continue
-    lassign $line s k i o kc ki ko
-    if {$s eq $cell} { set kind $k; set pin_in $i; set pin_out $o }
-    if {$kc eq $cell} { set kind $k; set pin_in $ki; set pin_out $ko }
-}
-close $f
-if {$kind eq ""} { die "cell '$cell' is not in $here/pairs.txt" }
+# --- the cell's kind and pins: its row of the cell report (cells/cells.tcl)
+source [file join $here .. .. tcl manifest.tcl]
+if {[catch {manifest::cells_row $cell} row]} { die $row }
+lassign $row s kind i o kc ki ko
+if {$s eq $cell} { set pin_in $i; set pin_out $o } else { set pin_in $ki; set pin_out $ko }
 if {$kind ni {logic tiehi tielo}} { die "cell '$cell' has kind '$kind': nothing to simulate" }
 
-# --- netlist: find the subckt ports, add pre_layout=0
+# --- netlist: the one preparation (subckt ports, pre_layout=0; a kit cell's
+# flat deck wrapped with the kit CDL's pin order)
 if {![file readable $netlist]} { die "$cell: netlist '$netlist' not found" }
-set f [open $netlist]; set text [read $f]; close $f
-set ports ""
-set out {}
-foreach line [split $text \n] {
-    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {}
-    # Magic marks capacitors to a floating node with a trailing "**FLOATING",
-    # which ngspice reads as a parameter: drop the marker (a comment).
-    regsub {\s+\*\*FLOATING\s*$} $line {} line
-    if {[regexp -nocase {^x\S*\s.*\msg13_lv_(n|p)mos\M} $line] && ![regexp -nocase {pre_layout} $line]} {
-        append line " pre_layout=0"
-    }
-    lappend out $line
+set popt {}
+if {$s ne $cell} {
+    if {[catch {spice::kit_ports $cell} kp]} { die $kp }
+    set popt [list -ports $kp]
 }
+if {[catch {spice::prep $cell $netlist {*}$popt} net]} { die $net }
+set ports [dict get $net ports]
 if {$ports eq ""} { die "$cell: no '.subckt $cell' in $netlist" }
 foreach p [list VDD VSS {*}[lsearch -all -inline -not [list $pin_in $pin_out] -]] {
     if {[lsearch -exact $ports $p] < 0} { die "$cell: port $p not in '.subckt $cell $ports'" }
@@ -83,9 +76,7 @@ proc inst {name a y} {
 
 file mkdir $outdir
 foreach g [glob -nocomplain $outdir/result.txt] { file delete $g }
-set f [open $outdir/cell.spice w]; puts $f [join $out \n]; close $f
-set f [open $pdkroot/ihp-sg13g2/libs.tech/ngspice/.spiceinit]; set si [read $f]; close $f
-set f [open $outdir/.spiceinit w]; puts $f $si; puts $f "set num_threads=1"; close $f
+set f [open $outdir/cell.spice w]; puts -nonewline $f [dict get $net text]; close $f
 
 set d {}
 lappend d "* $kind bench of $cell (bench/cells/bench.tcl), mos_tt, 1.20 V, 27 C"
@@ -119,22 +110,10 @@ if {$kind eq "logic"} {
     set keys {vout isc}
 }
 lappend d ".end"
-set f [open $outdir/deck.cir w]; puts $f [join $d \n]; close $f
 
-# --- run
-set env(PDK) ihp-sg13g2
-set env(PDK_ROOT) $pdkroot
-set cwd [pwd]
-cd $outdir
-set rc [catch {exec ngspice -b deck.cir -o ngspice.log > ngspice.out 2>@ stderr} msg]
-cd $cwd
-set f [open $outdir/ngspice.log]; set log [read $f]; close $f
-set vals [dict create]
-foreach line [split $log \n] {
-    if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> k v] && $k in $keys} { dict set vals $k $v }
-}
-foreach k $keys {
-    if {![dict exists $vals $k]} { die "$cell: measurement '$k' missing in $outdir/ngspice.log (ngspice rc: $rc)" }
+# --- run (OUTDIR/deck.cir, OUTDIR/.spiceinit, log OUTDIR/ngspice.log)
+if {[catch {spice::run $outdir deck.cir [join $d \n] -log ngspice.log -need $keys -strict 0} vals]} {
+    die "$cell: $vals"
 }
 set res [list "cell $cell" "kind $kind"]
 if {$kind eq "logic"} {

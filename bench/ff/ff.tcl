@@ -46,7 +46,7 @@ namespace eval ff {
     variable MAXSTEP 5e-12
 }
 
-proc ff::stages {cell} { expr {[regexp {sync(\d)} $cell -> n] ? $n : 1} }
+proc ff::stages {cell} { manifest::get $cell stages }
 
 # The second cross-coupled pair from D: the first stage's slave latch.
 proc ff::slave_pair {cell} {

@@ -46,11 +46,11 @@ namespace eval func {
     variable SEED 20260116
     variable RANDOM_N 32
     variable DIRECTED {0 0 1 1 1 0 0 0 1 0 1 0 1 1 0 1 0 0 1 0}
-    # corner: temperature, clock-stop length (VDD: sim::corner_vdd). The
-    # stop is long at the hot slow corner, where a dynamic node leaks fastest;
-    # at tt 27 C the leakage is far too small for any stop a gate can afford
-    # to flip it.
-    variable CORNERS {tt {27 20e-6} ss {125 200e-6}}
+    # corner: clock-stop length (temperature: CHECK_TEMP of tcl/corners.tcl,
+    # VDD: sim::corner_vdd). The stop is long at the hot slow corner, where a
+    # dynamic node leaks fastest; at tt 27 C the leakage is far too small for
+    # any stop a gate can afford to flip it.
+    variable CORNERS {tt 20e-6 ss 200e-6}
     variable PAUSE ;# the running corner's clock-stop length (main)
     variable RELTOL {1e-5 1e-6}
     variable PAUSED {4 5 6 7 8 9 10 11}
@@ -70,7 +70,7 @@ proc func::dseq {} {
     return [concat $DIRECTED $r]
 }
 
-proc func::stages {cell} { expr {[regexp {sync(\d)} $cell -> n] ? $n : 1} }
+proc func::stages {cell} { manifest::get $cell stages }
 
 # Event timeline: per cycle k the rising edge, D change, falling edge and
 # the sample instant before the edge. Returns {edges dch falls samples tstop}.
@@ -171,10 +171,8 @@ endmodule
     set f [open $rundir/tb.v w]; puts $f $tb; close $f
     # SEHOLD_BEHAV_CHECKS: the models' behavioural setup/hold/width checks
     # (Icarus does not run specify-block checks); the stimulus must not trip them
-    if {[catch {exec iverilog -g2012 -DSEHOLD_BEHAV_CHECKS -o $rundir/tb.vvp -s tb $rundir/tb.v {*}$files 2>@1} msg]} {
-        sim::fail "iverilog failed: $msg"
-    }
-    if {[catch {exec vvp -n $rundir/tb.vvp 2>@1} out]} { sim::fail "vvp failed: $out" }
+    source [file join $root tcl icarus.tcl]
+    if {[catch {icarus::run $rundir tb [list $rundir/tb.v {*}$files] -defines SEHOLD_BEHAV_CHECKS} out]} { sim::fail $out }
     if {[regexp -line {^.*SEHOLD_VIOLATION.*$} $out v]} { sim::fail "the stimulus violates the model's timing checks: $v" }
     set q {}
     foreach l [split $out \n] { if {[regexp {^Q (\d+) ([01xz])} $l -> k v]} { lappend q $v } }
@@ -197,7 +195,8 @@ proc func::main {argv} {
     if {[llength $args] != 2} { sim::fail "usage: func.tcl CELL tt|ss \[--netlist FILE\] \[--expect-fail\]" }
     lassign $args cell corner
     if {![dict exists $CORNERS $corner]} { sim::fail "unknown corner '$corner' (tt or ss)" }
-    lassign [dict get $CORNERS $corner] temp PAUSE
+    set PAUSE [dict get $CORNERS $corner]
+    set temp [dict get $::corners::CHECK_TEMP $corner]
     set vdd [sim::corner_vdd $corner]
     if {$netfile ne ""} { sim::override $cell $netfile }
     # one run folder per netlist: the mutation tests check copies that share

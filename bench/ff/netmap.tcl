@@ -13,23 +13,18 @@
 #   netmap::match SCH LAY         -> {devs {SCHDEV LAYDEV ...} nets {SCHNET LAYNET ...}}
 #
 # Plain tclsh. Errors are raised with -errorcode SEHOLD.
+source [file join [file dirname [file normalize [info script]]] .. .. tcl spice.tcl]
 namespace eval netmap {
     variable MOS {sg13_lv_nmos sg13_lv_pmos}
 }
 
 proc netmap::fail {msg} { return -code error -errorcode SEHOLD "netmap: $msg" }
 
-# Lines of a SPICE file with '+' continuations joined.
+# Lines of a SPICE file with '+' continuations joined (the one joiner,
+# spice::lines of tcl/spice.tcl).
 proc netmap::lines {file} {
     if {![file exists $file]} { fail "netlist $file not found" }
-    set f [open $file]; set raw [read $f]; close $f
-    set out {}
-    foreach l [split $raw \n] {
-        if {[string match +* $l] && [llength $out]} {
-            lset out end "[lindex $out end] [string range $l 1 end]"
-        } else { lappend out $l }
-    }
-    return $out
+    return [spice::lines $file]
 }
 
 proc netmap::um {v} {

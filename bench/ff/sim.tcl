@@ -7,11 +7,17 @@
 #   sim::inst NAME CELL PINMAP   an X line with pins wired by name
 #   sim::run DIR NAME DECK       writes DIR/NAME.sp, runs ngspice -b, returns the
 #                          .meas / echo results as a dict; a failed simulation is an error
+# The netlist preparation and the ngspice runner are the one pair of tcl/spice.tcl
+# (spice::prep, spice::run).
 #   sim::master_pair CELL  the two nodes of the first (master) latch seen from D
 # the kit files the benches use must be there (table: tcl/kit.tcl); exit 2 names what is missing
 source [file join [file dirname [file normalize [info script]]] .. .. tcl kit.tcl]
-# netmap::lines: a SPICE file's lines with '+' continuations joined
+# netmap: which extracted device and net is which schematic one
 source [file join [file dirname [file normalize [info script]]] netmap.tcl]
+# the one netlist preparation and ngspice runner
+source [file join [file dirname [file normalize [info script]]] .. .. tcl spice.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tcl manifest.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tcl corners.tcl]
 kit::require bench
 namespace eval sim {
     variable here [file dirname [file normalize [info script]]]
@@ -24,12 +30,13 @@ namespace eval sim {
     # that is the span we simulate and anything outside it is refused.
     variable TMIN -40
     variable TMAX 150
-    variable CORNERS {tt 1.2 ss 1.08 ff 1.32}
+    # process corner -> VDD: the one corner table, tcl/corners.tcl
+    variable CORNERS $::corners::SUPPLY
 }
 
 proc sim::fail {msg} { return -code error -errorcode SEHOLD $msg }
 
-proc sim::is_kit {cell} { string match sg13g2_* $cell }
+proc sim::is_kit {cell} { manifest::is_kit $cell }
 
 # sim::override CELL FILE: simulate FILE (a planted-fault copy, say) as CELL.
 proc sim::override {cell file} {
@@ -41,19 +48,8 @@ proc sim::override {cell file} {
 proc sim::pex_path {cell} {
     variable build; variable over
     if {[info exists over] && [dict exists $over $cell]} { return [dict get $over $cell] }
-    if {[is_kit $cell]} { return [file join $build kitff $cell.pex.spice] }
+    if {[is_kit $cell]} { return [file join $build kit $cell.pex.spice] }
     return [file join $build spice $cell.pex.spice]
-}
-
-# Pin order of a kit cell, read from the kit CDL at run time.
-proc sim::kit_ports {cell} {
-    variable kitdir
-    set f [open $kitdir/cdl/sg13g2_stdcell.cdl]
-    set txt [read $f]; close $f
-    if {![regexp -nocase -line "^\\.SUBCKT\\s+$cell\\s+(.*)\$" $txt -> ports]} {
-        fail "kit cell '$cell' not found in $kitdir/cdl/sg13g2_stdcell.cdl"
-    }
-    return [string trim $ports]
 }
 
 proc sim::check_temp {t} {
@@ -72,60 +68,33 @@ proc sim::corner_vdd {corner} {
     dict get $CORNERS $corner
 }
 
-# Read an extracted netlist, join continuation lines, add pre_layout=0 on
-# the kit PSP subckt calls (the extraction already holds the parasitics),
-# wrap a bare kit deck in a .subckt, and write build/sim/net/CELL.sp.
+# Prepare an extracted netlist with the one preparation (tcl/spice.tcl,
+# spice::prep): continuation lines joined, pre_layout=0 on the kit PSP subckt
+# calls (the extraction already holds the parasitics), zero-valued coupling
+# caps left out (they carry nothing and make ngspice warn), a bare kit deck
+# wrapped in a .subckt with the kit CDL's pin order; write build/sim/net/CELL.sp.
 proc sim::netlist {cell} {
     variable cache; variable build
     if {[dict exists $cache $cell]} { return [dict get $cache $cell] }
     set src [pex_path $cell]
     if {![file exists $src]} {
         if {[is_kit $cell]} {
-            fail "no extracted netlist for kit cell '$cell' ($src): run 'make kit-extract' (mk/ff.mk)"
+            fail "no extracted netlist for kit cell '$cell' ($src): run 'make kit-extract' (mk/kit.mk)"
         }
         fail "no extracted netlist for cell '$cell' ($src): the cell is not built (not in cells/cells.tcl yet?)"
     }
-    set lines [netmap::lines $src]
-    set out {}; set ports {}; set devs {}; set insub 0; set hassub 0
-    foreach l $lines {
-        # Magic appends comments such as "**FLOATING"
-        regsub {\s*\*\*.*$} $l {} l
-        set w [regexp -all -inline {\S+} $l]
-        set k [string tolower [lindex $w 0]]
-        if {$k eq ".subckt"} {
-            if {[lindex $w 1] eq $cell} { set ports [lrange $w 2 end]; set hassub 1 }
-            lappend out $l; continue
-        }
-        if {[string match x* $k]} {
-            set model [lindex $w 5]
-            if {[regexp {^sg13_lv_(n|p)mos$} $model -> np]} {
-                set wd 0; set ld 0
-                foreach p [lrange $w 6 end] {
-                    if {[regexp {^w=([0-9.e+-]+)u?$} $p -> v]} { set wd $v }
-                    if {[regexp {^l=([0-9.e+-]+)u?$} $p -> v]} { set ld $v }
-                }
-                lappend devs [list $np {*}[lrange $w 1 4] $wd $ld [lindex $w 0]]
-                lappend out "$l pre_layout=0"; continue
-            }
-        }
-        # zero-valued coupling caps carry nothing and make ngspice warn
-        if {[string match c* $k] && [llength $w] == 4 && [lindex $w 3] == 0} { continue }
-        lappend out $l
-    }
-    if {![llength $devs]} { fail "$src: no sg13_lv_nmos/pmos devices found" }
-    if {!$hassub} {
-        if {![is_kit $cell]} { fail "$src: no .subckt $cell line" }
-        set ports [kit_ports $cell]
-        set out [linsert $out 1 ".subckt $cell $ports"]
-        lappend out ".ends $cell"
-    }
+    set opts [list -dropzero 1 -reject nodev]
+    if {[is_kit $cell]} { lappend opts -ports [spice::kit_ports $cell] }
+    set n [spice::prep $cell $src {*}$opts]
+    set ports [dict get $n ports]
+    set devs [dict get $n devices]
     file mkdir $build/sim/net
     set dst $build/sim/net/$cell.sp
-    if {$src ne [file join $build spice $cell.pex.spice] && $src ne [file join $build kitff $cell.pex.spice]} {
+    if {$src ne [file join $build spice $cell.pex.spice] && $src ne [file join $build kit $cell.pex.spice]} {
         set dst $build/sim/net/$cell.[file tail $src].[pid].sp
     }
     set tmp $dst.tmp[pid]
-    set f [open $tmp w]; puts $f [join $out \n]; close $f
+    set f [open $tmp w]; puts -nonewline $f [dict get $n text]; close $f
     file rename -force $tmp $dst
     set d [dict create file $dst ports $ports devices $devs area [area $cell]]
     dict set cache $cell $d
@@ -137,8 +106,10 @@ proc sim::area {cell} {
     variable build; variable kitdir
     if {[is_kit $cell]} { set lef $kitdir/lef/sg13g2_stdcell.lef } else { set lef $build/lef/$cell.lef }
     if {![file exists $lef]} { return "" }
-    set f [open $lef]; set t [read $f]; close $f
-    if {[regexp "MACRO $cell\\M.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $t -> w h]} {
+    # the one LEF reader, tcl/lef.tcl (a LEF it cannot read gives no area, as before)
+    if {[info commands ::lef::size] eq ""} { source [file join $::sim::root tcl lef.tcl] }
+    if {![catch {lef::size $lef $cell} s] && [llength $s] == 2} {
+        lassign $s w h
         return [format %.3f [expr {$w * $h}]]
     }
     return ""
@@ -171,45 +142,12 @@ proc sim::step {t0 tr} {
     return "(0.5+0.5*tanh((time-($t0))/$ts))"
 }
 
-# Local .spiceinit: the kit's, plus one thread per ngspice (many runs in parallel).
-proc sim::setup_dir {dir} {
-    file mkdir $dir
-    set init $dir/.spiceinit
-    if {![file exists $init]} {
-        set f [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]; set t [read $f]; close $f
-        set f [open $init.tmp w]; puts $f $t; puts $f "set num_threads=1"; close $f
-        file rename -force $init.tmp $init
-    }
-}
-
-# Run one deck in batch mode. Results: every line "NAME = VALUE" printed by
-# .meas, and lines "RES NAME VALUE" echoed from a .control block. Any sign
-# of a failed simulation raises an error with the log tail.
+# Run one deck in batch mode (tcl/spice.tcl, spice::run: DIR/.spiceinit with
+# one thread per ngspice, DIR/NAME.sp, log DIR/NAME.log). Results: every line
+# "NAME = VALUE" printed by .meas, and lines "RES NAME VALUE" echoed from a
+# .control block. Any sign of a failed simulation raises an error with the log tail.
 proc sim::run {dir name deck} {
-    setup_dir $dir
-    set sp $dir/$name.sp
-    set f [open $sp w]; puts $f $deck; close $f
-    set ::env(PDK) ihp-sg13g2
-    set cwd [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b $name.sp 2>@1} out]
-    cd $cwd
-    set f [open $dir/$name.log w]; puts $f $out; close $f
-    set bad {}
-    foreach pat {{Timestep too small} {simulation\(s\) aborted} {aborted} {singular matrix}
-                 {Error on line} {Could not find} {unknown subckt} {no such vector} {Fatal error}} {
-        if {[regexp -nocase -line "^.*$pat.*\$" $out line]} { lappend bad [string trim $line] }
-    }
-    if {$rc && ![llength $bad]} { lappend bad "ngspice exited with an error" }
-    if {[llength $bad]} {
-        fail "ngspice failed on $sp: [join [lsort -unique $bad] {; }] (log $dir/$name.log)"
-    }
-    set res [dict create]
-    foreach l [split $out \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+0-9.eE]+)} $l -> k v]} { dict set res [string tolower $k] $v }
-        if {[regexp {^RES\s+(\S+)\s+(\S+)} $l -> k v]} { dict set res [string tolower $k] $v }
-    }
-    return $res
+    return [spice::run $dir $name.sp $deck -strict 1]
 }
 
 # ---- master latch detection on an extracted netlist -------------------------

@@ -2,7 +2,7 @@
 # corner / temperature / D direction, measured with ngspice.
 #
 # tclsh bench/meta/meta.tcl CELL CORNER TEMP DIR OUT [tight]
-#   CELL    one of meta::CELLS (sehold flops and synchronisers, sg13g2_dfrbp_1)
+#   CELL    one of meta::CELLS (the cells of bench meta in cells/cells.tcl)
 #   CORNER  tt (1.2 V) | ss (1.08 V)    TEMP -40..150 (C)    DIR rise | fall
 #   tight   tightened tolerances (reltol 1e-7, gear, 1 ps max step, 1e-21 s
 #           bisection) to show that they do not move the result
@@ -32,8 +32,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. ff sim.tcl]
 
 namespace eval meta {
-    variable CELLS {sehold_acff_x1 sehold_tgff_x1 sehold_sync2_acff sehold_sync3_acff
-                    sehold_sync2_tgff sehold_sync3_tgff sg13g2_dfrbp_1}
+    # the cells of the metastability bench (cells/cells.tcl: bench meta)
+    variable CELLS [manifest::cells -from all -bench meta]
     variable TCLK0 0.2e-9     ;# initialising clock edge (source time)
     variable TCLK  2.5e-9     ;# capture clock edge (source time)
     variable TP    1.5e-9     ;# clock period of the extra edges of the nominal run
@@ -47,10 +47,7 @@ namespace eval meta {
     variable TIGHT  {reltol 1e-7 method gear maxstep 1e-12 bisect 1e-21}
 }
 
-proc meta::stages {cell} {
-    if {[regexp {sync(\d)} $cell -> n]} { return $n }
-    return 1
-}
+proc meta::stages {cell} { manifest::get $cell stages }
 
 # nedges: rising clock edges from the capture edge on (1 = capture only,
 # CLK then stays high so the master is never reopened).

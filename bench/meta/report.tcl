@@ -8,6 +8,7 @@
 # per branch (bench/meta/fit.tcl); T0 follows from the t0s (fit::T0).
 set here [file dirname [file normalize [info script]]]
 source [file join $here fit.tcl]
+source [file join $here .. .. tcl manifest.tcl]
 source [file join $here png.tcl]
 
 namespace eval rpt {
@@ -168,7 +169,7 @@ proc rpt::main {argv} {
         lappend L "" "**INCOMPLETE: not measured in this run (cell not laid out yet, or left out by META_CELLS): [join $missing {, }].**"
     }
     lappend L "" "## Method" ""
-    lappend L "- Netlists: Magic C-extracted (\`ext2spice cthresh 0\`) layout of each cell (\`build/spice/CELL.pex.spice\`); sg13g2_dfrbp_1 extracted the same way from the kit GDS at run time (\`build/kitff/\`, never committed). \`pre_layout=0\` on every extracted device. For a synchroniser the whole cell is simulated and the first stage's master is observed, so the first stage sees the second stage as laid out."
+    lappend L "- Netlists: Magic C-extracted (\`ext2spice cthresh 0\`) layout of each cell (\`build/spice/CELL.pex.spice\`); sg13g2_dfrbp_1 extracted the same way from the kit GDS at run time (\`build/kit/\`, never committed). \`pre_layout=0\` on every extracted device. For a synchroniser the whole cell is simulated and the first stage's master is observed, so the first stage sees the second stage as laid out."
     lappend L "- Drive: CLK pin from sehold_inv_x2, D pin from sehold_inv_x1 (both extracted), each fed by a tanh source with 50 ps 20-80 % edges. Measured 20-80 % slews at the pins (tt 27 C): CLK [ps [dict get $any clk_slew]] ps, D [ps [expr {abs([dict get $any d_slew])}]] ps. Load on Q: four sehold_inv_x1 inputs (FO4 of X1). Kit cell: RESET_B tied to VDD, Q_N open."
     lappend L "- ngspice 45, PSP models \`cornerMOSlv.lib\` mos_tt (1.2 V) / mos_ss (1.08 V); options [dict get $opts reltol] reltol, [dict get $opts method] integration, max step [expr {[dict get $opts maxstep]*1e12}] ps, abstol 1e-13, vntol 1e-7, chgtol 1e-17; smooth sources so tight tolerances never stop at PWL corners. These settings were chosen on the hardest cases: trapezoidal integration at reltol 1e-4 gave spurious outcome flips a few fs from the balance point in the ACFF at tt -40 C, D falling (finite resolution times on both sides of a flip: not a metastable point, an integrator artefact), and gear at reltol 1e-5 left the not-captured branch of the ACFF at ss 150 C, D falling, bounded below 1e-15 s (about 2.47 ns instead of rising on to 2.87 ns at 1e-17 s); at reltol 1e-6 both are gone and the resolution times agree within 2 ps with reltol 1e-7 and a 1 ps or 0.5 ps step. Every case also checks itself: each sweep point must land on its expected side. One thread per ngspice (\`set num_threads=1\`), many runs in parallel."
     # cases re-run at the tight tolerances (mk/meta.mk: the normal run's
@@ -212,9 +213,9 @@ proc rpt::main {argv} {
     lappend L "" "## MTBF example: fc = [expr {$FC/1e6}] MHz, fd = [expr {$FD/1e6}] MHz" ""
     lappend L "log10(MTBF / years), with tr = (N - 1) clock periods to resolve for an N-stage synchroniser (one period for two stages), using the first stage's tau and T0 of both data directions (the stage that meets the asynchronous edge). This is an upper estimate: the slave, the next stage's setup and clock skew eat into the period, and later stages, when they are slower, would count too." ""
     set synclist {}
-    foreach c $cells { if {[regexp {sync(\d)} $c -> n]} { lappend synclist $c $c $n } }
+    foreach c $cells { if {[manifest::get $c kind] eq "sync"} { lappend synclist $c $c [manifest::get $c stages] } }
     # single flops used as discrete synchronisers (two and three in a row)
-    foreach c $cells { if {![regexp {sync\d} $c]} { lappend synclist "2 x $c" $c 2 "3 x $c" $c 3 } }
+    foreach c $cells { if {[manifest::get $c kind] ne "sync"} { lappend synclist "2 x $c" $c 2 "3 x $c" $c 3 } }
     set hdr "| synchroniser | stages |"; set sep "|---|---|"
     foreach pt $points { lassign [split $pt _] cn t; append hdr " $cn $t C |"; append sep "---|" }
     lappend L $hdr $sep

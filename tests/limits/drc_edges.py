@@ -15,7 +15,9 @@ runs the kit DRC ONCE on it with scripts/drc_check.py (run_drc.py
   at     no item at all in the case's region;
 and no item anywhere else (the ptap anchor, see below, and outside every case).
 
-Nothing of the rules is typed here except the rule names and their keys:
+Nothing of the rules is typed here except the rule names and their keys
+(both tables read through scripts/kitlayers.py, the one reader of
+tech/sehold_values.json and the kit tables it names):
   * rule values from the kit deck's rule table, read the way the deck reads it
     (ihp-sg13g2.drc, get_drc_values: drc_rules = tech_mod.merge(default), so a
     key of rule_decks/sg13g2_tech_default.json wins over
@@ -42,7 +44,6 @@ what the lyrdb holds there. Exit 0: every case as expected; 1: a wrong
 outcome; 2: tool or input error.
 """
 import glob
-import json
 import math
 import os
 import re
@@ -58,11 +59,8 @@ sys.path.insert(0, os.path.join(ROOT, "tests", "mutation"))
 import drc_judge  # noqa: E402  (items(): lyrdb items with bbox; touch())
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-RULES_DEFAULT = os.path.join(KIT, "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-RULES_TECH = os.path.join(KIT, "python", "sg13g2_pycell_lib", "sg13g2_tech_mod.json")
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kitlayers  # noqa: E402
-LYP = kitlayers.LYP
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kitlayers  # noqa: E402  (the one table: tech/sehold_values.json)
 LAYERS_DEF = os.path.join(KIT, "tech", "drc", "rule_decks", "layers_def.drc")
 
 # (rule name in the lyrdb, key in the rule table, kit layer, kind)
@@ -74,7 +72,6 @@ AREA_KEY = {"Metal1": "M1_d", "GatPoly": "Gat_e", "Activ": "Act_d"}
 # deck variable names in layers_def.drc of the layers drawn here
 DECK_VAR = {"Activ": "activ_drw", "GatPoly": "gatpoly_drw", "Metal1": "metal1_drw",
             "Cont": "cont_drw", "pSD": "psd_drw"}
-DELTA_NM = 5          # the brief's "just past" step (must be a multiple of the table's grid)
 LEN_NM = 2000         # long side of every test shape
 PITCH_NM = 6000       # between case origins; far beyond any rule of these layers
 MARGIN_NM = 1000      # a lyrdb item within this of a case's shapes belongs to that case
@@ -86,21 +83,15 @@ def die(msg):
     sys.exit(2)
 
 
+LYP, DELTA_NM = kitlayers.limit_setup("drc_edges")   # the brief's "just past" step
+
+
 def read_rules():
     """The values the deck uses: tech_mod.json merged with default.json (default wins)."""
-    rules, src = {}, {}
-    for path in (RULES_TECH, RULES_DEFAULT):   # later file wins, as in the deck's merge
-        if not os.path.isfile(path):
-            if path == RULES_DEFAULT:
-                die(f"kit rule table {path} not found")
-            continue
-        try:
-            d = json.load(open(path))["drc_rules"]
-        except (ValueError, KeyError) as e:
-            die(f"cannot read drc_rules from {path}: {e}")
-        for k, v in d.items():
-            rules[k], src[k] = v, path
-    return rules, src
+    try:
+        return kitlayers.rules()
+    except kitlayers.KitTableError as e:
+        die(str(e))
 
 
 def read_layers():

@@ -41,9 +41,9 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CHECK = os.path.join(ROOT, "scripts", "lef_vs_layout.py")
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kitlayers  # noqa: E402
-LYP = kitlayers.LYP
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kitlayers  # noqa: E402  (the one table: tech/sehold_values.json)
+import lefinfo  # noqa: E402  (the shared LEF reader: its line walk)
 # (cell, pin, LEF layer of the RECT moved)
 PINS = [("sehold_inv_x1", "A", "Metal1"), ("sehold_tgff_x1", "D", "Metal1"),
         ("sehold_sync2_tgff", "CLK", "Metal3")]
@@ -51,7 +51,6 @@ PINS = [("sehold_inv_x1", "A", "Metal1"), ("sehold_tgff_x1", "D", "Metal1"),
 # is cut to the strip of drawing beyond that edge, so the 5 nm sliver lies on Metal1 drawing and
 # only the pin-shape comparison (off-pin-shape) can see it
 PIN_PURPOSE = [("sehold_tgff_x1", "D", "Metal1", "right")]
-DELTA_NM = 5
 EDGES = ("left", "right", "bottom", "top")
 FAR = 10 ** 6   # nm: the strip searched beyond an edge
 
@@ -61,6 +60,9 @@ def die(msg):
     sys.exit(2)
 
 
+LYP, DELTA_NM = kitlayers.limit_setup("lef_edge")   # the brief's "just past" step
+
+
 def kit_layers():
     """{'Metal1.drawing': (8, 0), ...} from the kit's layer table."""
     return kitlayers.read(die)
@@ -68,25 +70,9 @@ def kit_layers():
 
 def find_rect(lines, cell, pin, layer):
     """Index of the one PORT RECT of PIN on LAYER in MACRO CELL, and its coordinates (nm)."""
-    mac = pn = lay = None
     hits = []
-    for i, ln in enumerate(lines):
-        t = ln.replace(";", " ; ").split()
-        if not t:
-            continue
-        if t[0] == "MACRO":
-            mac, pn = t[1], None
-        elif mac and t[0] == "PIN":
-            pn, lay = t[1], None
-        elif mac and t[0] == "OBS":
-            pn = None
-        elif mac and t[0] == "END" and len(t) > 1 and t[1] in (pn, mac):
-            if t[1] == mac:
-                mac = None
-            pn = None
-        elif pn and t[0] == "LAYER":
-            lay = t[1]
-        elif mac == cell and pn == pin and lay == layer and t[0] == "RECT":
+    for i, t, c in lefinfo.scan(lines):
+        if c.macro == cell and c.pin == pin and c.layer == layer and t[0] == "RECT":
             hits.append((i, [round(float(v) * 1000) for v in t[1:5]]))
     if len(hits) != 1:
         die(f"{cell} {pin}: {len(hits)} PORT RECTs on {layer} in the LEF, expected 1")

@@ -41,7 +41,8 @@ The unchanged copy of each cell must pass too.
 Where: ring, hole and legs are found in the copy by the classification that
 ring_check's docstring states (ptap = Activ & pSD - NWell, ntap = Activ &
 NWell - pSD), computed here independently; GDS layer numbers come from the
-kit's layer table tech/sg13g2.lyp and must equal ring_check's constants.
+kit's layer table tech/sg13g2.lyp (scripts/kitlayers.py) and must equal the
+ones ring_check loads (its constants, read by the kit layer names it declares).
 Every copy is re-read after writing and its planted geometry measured (gap
 between the pieces, the piece's front edge against the ring's edges); a
 mismatch is exit 2. --invert expects the opposite of every case: each line
@@ -59,19 +60,10 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CHECK = os.path.join(ROOT, "scripts", "ring_check.py")
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kitlayers  # noqa: E402
-LYP = kitlayers.LYP
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kitlayers  # noqa: E402  (the one table: tech/sehold_values.json)
+import ring_check  # noqa: E402  (only its layer constants, compared below)
 CELLS = ["sehold_inv_x1", "sehold_tgff_x1"]
-DELTA_NM = 5
-# device piece (nm): Activ PIECE_W along the rail leg, PIECE_H across it, GatPoly GATE_L
-# across the middle of the Activ (inside it: no end cap over the ring). Any size works for
-# ring_check; PIECE_H exceeds every ring width so a piece can reach across a leg.
-PIECE_W, PIECE_H, GATE_L = 300, 530, 130
-CLEAR = 100     # the piece keeps this far from the cell's own devices and gates
-# layers: (name in the kit's sg13g2.lyp, constant in scripts/ring_check.py)
-LAYERS = {"act": ("Activ.drawing", "ACTIV"), "poly": ("GatPoly.drawing", "GATPOLY"),
-          "psd": ("pSD.drawing", "PSD"), "nw": ("NWell.drawing", "NWELL")}
 
 
 def die(msg):
@@ -79,20 +71,30 @@ def die(msg):
     sys.exit(2)
 
 
+LYP, DELTA_NM = kitlayers.limit_setup("ring_edge")   # the brief's "just past" step
+try:
+    GATE_L = kitlayers.nm(kitlayers.rule("Gat_a"))            # the kit's minimum gate length
+except kitlayers.KitTableError as e:
+    die(str(e))
+# device piece (nm): Activ PIECE_W along the rail leg, PIECE_H across it, GatPoly GATE_L
+# across the middle of the Activ (inside it: no end cap over the ring). Any size works for
+# ring_check; PIECE_H exceeds every ring width so a piece can reach across a leg.
+PIECE_W, PIECE_H = 300, 530
+CLEAR = 100     # the piece keeps this far from the cell's own devices and gates
+# layers: (name in the kit's sg13g2.lyp, constant in scripts/ring_check.py)
+LAYERS = {"act": ("Activ.drawing", "ACTIV"), "poly": ("GatPoly.drawing", "GATPOLY"),
+          "psd": ("pSD.drawing", "PSD"), "nw": ("NWell.drawing", "NWELL")}
+
+
 def kit_layers():
     """{'act': (1, 0), ...} from the kit's layer table, checked against ring_check's constants."""
     names = kitlayers.read(die)
-    src = open(CHECK).read()
+    consts = ring_check.load_layers()
     out = {}
     for k, (lyp_name, const) in LAYERS.items():
         if lyp_name not in names:
             die(f"{LYP} has no {lyp_name}")
         out[k] = names[lyp_name]
-        m = re.search(r"^(\w+(?:,\s*\w+)*)\s*=\s*(\(\d+,\s*\d+\)(?:,\s*\(\d+,\s*\d+\))*)\s*$", src, re.M)
-        if not m:
-            die(f"cannot read the layer constants of {CHECK}")
-        consts = dict(zip([c.strip() for c in m.group(1).split(",")],
-                          [tuple(int(v) for v in t) for t in re.findall(r"\((\d+),\s*(\d+)\)", m.group(2))]))
         if consts.get(const) != out[k]:
             die(f"{lyp_name} is {out[k]} in {LYP}, ring_check reads {const} = {consts.get(const)}")
     return out

@@ -30,8 +30,9 @@ must pass (exit 0, "OK sehold_fake_inv"):
 For each copy the signature the pre-filter compares (per layer: merged bbox
 and area) is worked out here independently and printed with whether it
 equals the kit cell's, and xor_kit's own count of full XORs is printed.
-GDS layer numbers come from the kit's layer table tech/sg13g2.lyp and must
-equal xor_kit's constants. --invert expects the opposite of every case.
+GDS layer numbers come from the kit's layer table tech/sg13g2.lyp
+(scripts/kitlayers.py) and must equal the ones xor_kit loads (by the kit layer
+names it declares). --invert expects the opposite of every case.
 Prints one line per copy; exit 0 all as expected, 1 a wrong outcome, 2 tool
 or input error.
 """
@@ -47,11 +48,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 CHECK = os.path.join(ROOT, "scripts", "xor_kit.py")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 KIT_GDS = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kitlayers  # noqa: E402
-LYP = kitlayers.LYP
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kitlayers  # noqa: E402  (the one table: tech/sehold_values.json)
+import xor_kit  # noqa: E402  (only its layers, compared below)
 NAME = "sehold_fake_inv"
-DELTA_NM = 5
 BIG_SHIFT = (1235, -2460)
 XLAYERS = ["Activ", "GatPoly", "Metal1"]     # the layers xor_kit compares
 
@@ -61,6 +61,9 @@ def die(msg):
     sys.exit(2)
 
 
+LYP, DELTA_NM = kitlayers.limit_setup("xor_edge")   # the brief's "just past" step
+
+
 def kit_layers():
     """{'Activ': (1, 0), ..., 'prBoundary': (189, 4)} from the kit's table, checked against xor_kit."""
     names = kitlayers.read(die)
@@ -68,13 +71,9 @@ def kit_layers():
     out["prBoundary"] = names.get("prBoundary.boundary")
     if None in out.values():
         die(f"{LYP} lacks one of {', '.join(XLAYERS)} .drawing / prBoundary.boundary")
-    src = open(CHECK).read()
-    m = re.search(r"^LAYERS\s*=\s*\[(.*)\]\s*$", src, re.M)
-    b = re.search(r"^BOUNDARY\s*=\s*\((\d+),\s*(\d+)\)", src, re.M)
-    if not m or not b:
-        die(f"cannot read LAYERS / BOUNDARY of {CHECK}")
-    theirs = {n: (int(l), int(d)) for l, d, n in re.findall(r'\((\d+),\s*(\d+),\s*"(\w+)"\)', m.group(1))}
-    theirs["prBoundary"] = (int(b.group(1)), int(b.group(2)))
+    xl, xb = xor_kit.load_layers()
+    theirs = {n: (l, d) for l, d, n in xl}
+    theirs["prBoundary"] = tuple(xb)
     if theirs != out:
         die(f"layers of {LYP} {out} differ from xor_kit's {theirs}")
     return out

@@ -3,7 +3,7 @@
 #   tests/mutation/extract.sh X.gds TOP OUTDIR  ->  OUTDIR/TOP.lvs.spice (netgen LVS)
 #                                                   OUTDIR/TOP.pex.spice (C-extracted, simulation)
 # then e.g.  bash scripts/lvs_netgen.sh --spice OUTDIR/TOP.lvs.spice --cdl build/cdl/TOP.cdl --top TOP
-#            python3 sim/run_sim.py TOP tt --pex OUTDIR/TOP.pex.spice
+#            tclsh sim/run_sim.tcl TOP tt --pex OUTDIR/TOP.pex.spice
 set -u
 # the kit files Magic uses must be there (table: tcl/kit.tcl); exit 2 names what is missing
 tclsh "$(dirname "$0")/../../tcl/kit.tcl" require extract || exit 2

@@ -11,7 +11,7 @@ LEF=views/lef/sehold.lef
 nbad=0; nok=0
 
 # cells to damage: MUT_CELLS (space separated) or every registered cell
-cells() { if [ -n "${MUT_CELLS:-}" ]; then echo $MUT_CELLS; else tclsh tcl/list_cells.tcl; fi; }
+cells() { if [ -n "${MUT_CELLS:-}" ]; then echo $MUT_CELLS; else tclsh tcl/manifest.tcl list; fi; }
 
 # fresh work directory for test $1
 workdir() { W=build/mutation/$1; rm -rf "$W"; mkdir -p "$W"; echo "work dir: $W"; }

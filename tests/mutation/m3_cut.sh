@@ -8,7 +8,7 @@
 #   KLayout LVS (lvsdb "net mismatch ... schematic <inner net>"),
 #   netgen LVS on the Magic re-extraction ("Net: <inner net>" among the
 #   mismatched nets),
-#   the extracted simulation at tt on the re-extracted C netlist: sim/run_sim.py
+#   the extracted simulation at tt on the re-extracted C netlist: sim/run_sim.tcl
 #   --pex (exit 1 with a "FAIL vector" line, output vs the Verilog model), or
 #   for clocked cells bench/ff/func.tcl --netlist --expect-fail (Q differs
 #   from the Verilog model on some cycles).
@@ -40,11 +40,12 @@ for c in $(cells); do
                     || bad "$c netgen: mismatch, but no inner net ($inner) named (see $W/$c.n.dmg/$c.out)"
     else bad "$c netgen: damaged copy NOT reported as mismatch (see $W/$c.n.dmg.log)"; fi
     # extracted simulation (tt) on the re-extracted C netlists: original passes,
-    # the copy fails. Combinational/tie cells: sim/run_sim.py (exhaustive
-    # vectors vs the Verilog model); clocked cells (a CLK port): the flop
-    # functional check bench/ff/func.tcl (cycle by cycle vs the Verilog model).
-    case " $(cdl_ports "$c") " in
-    *" CLK "*)
+    # the copy fails. Combinational/tie cells: sim/run_sim.tcl (exhaustive
+    # vectors vs the Verilog model); cells of bench func in the manifest
+    # (cells/cells.tcl: flops, synchronisers): the flop functional check
+    # bench/ff/func.tcl (cycle by cycle vs the Verilog model).
+    case " $(tclsh tcl/manifest.tcl get "$c" benches) " in
+    *" func "*)
         if run_to "$W/$c.s.orig.log" tclsh bench/ff/func.tcl "$c" tt --netlist "$W/$c.x.orig/$c.pex.spice"
         then ok "$c func: original (re-extracted) matches the Verilog model"
         else bad "$c func: ORIGINAL fails (see $W/$c.s.orig.log)"; fi
@@ -52,10 +53,10 @@ for c in $(cells); do
         then ok "$c func: damaged copy fails: $(grep -m1 'mismatches' "$W/$c.s.dmg.log")"
         else bad "$c func: damaged copy not caught: $(grep -m1 'mismatches' "$W/$c.s.dmg.log") (see $W/$c.s.dmg.log)"; fi ;;
     *)
-        if run_to "$W/$c.s.orig.log" python3 sim/run_sim.py "$c" tt --pex "$W/$c.x.orig/$c.pex.spice" --out "$W/$c.s.orig"
+        if run_to "$W/$c.s.orig.log" tclsh sim/run_sim.tcl "$c" tt --pex "$W/$c.x.orig/$c.pex.spice" --out "$W/$c.s.orig"
         then ok "$c sim: original (re-extracted) matches the Verilog model"
         else bad "$c sim: ORIGINAL fails (see $W/$c.s.orig.log)"; fi
-        run_to "$W/$c.s.dmg.log" python3 sim/run_sim.py "$c" tt --pex "$W/$c.x.dmg/$c.pex.spice" --out "$W/$c.s.dmg"; rc=$?
+        run_to "$W/$c.s.dmg.log" tclsh sim/run_sim.tcl "$c" tt --pex "$W/$c.x.dmg/$c.pex.spice" --out "$W/$c.s.dmg"; rc=$?
         l=$(grep -m1 '^FAIL vector' "$W/$c.s.dmg.log")
         if [ $rc = 1 ] && [ -n "$l" ]; then ok "$c sim: damaged copy fails: $l"
         else bad "$c sim: damaged copy not caught (run_sim exit $rc; see $W/$c.s.dmg.log)"; fi ;;

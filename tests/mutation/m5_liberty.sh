@@ -21,7 +21,7 @@ R=$W/root; mkdir -p "$R/char" "$R/build"
 for f in char/*.tcl; do ln -s "$REPO/$f" "$R/$f"; done
 for d in tcl cells views; do ln -s "$REPO/$d" "$R/$d"; done
 ln -s "$REPO/build/spice" "$R/build/spice"
-[ -d build/char/kit ] && { mkdir -p "$R/build/char"; ln -s "$REPO/build/char/kit" "$R/build/char/kit"; }
+[ -d build/kit ] && ln -s "$REPO/build/kit" "$R/build/kit"
 # the cells checked: every registered cell; one the Liberty does not hold is
 # a failure here (nothing is skipped)
 have=$(grep -oE '^\s*cell\s*\(\s*"?[A-Za-z0-9_]+' "$LIB" | sed -E 's/.*\(\s*"?//' | sort -u)

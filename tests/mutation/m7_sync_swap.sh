@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Mutation 7 (planted fault): D and CLK swapped on the synchronisers and flops.
-# Cells: every registered cell whose schematic has ports D and CLK (sync2 and
-# the flops). Each is damaged twice:
+# Cells: every flop and synchroniser of the manifest (cells/cells.tcl, kind
+# flop or sync). Each is damaged twice:
 #   schematic side: scripts/mutate.py swapnets exchanges D and CLK in a copy of
 #     build/cdl/CELL.cdl; KLayout LVS (GDS vs the copy) and netgen (build's
 #     extraction vs the copy) must report a mismatch naming D or CLK;
@@ -26,9 +26,9 @@ k_named() {
     named "$1" "(net|pin) mismatch: .*(schematic|layout) (D|CLK) |^(pin|net) (D CLK|CLK D) "
 }
 for c in $(cells); do
+    # the clocked cells: flops and synchronisers of the manifest (cells/cells.tcl)
+    case "$(tclsh tcl/manifest.tcl get "$c" kind)" in flop|sync) ;; *) continue;; esac
     ports=" $(cdl_ports "$c") "
-    case "$ports" in *" D "*) ;; *) continue;; esac
-    case "$ports" in *" CLK "*) ;; *) continue;; esac
     echo "== $c (ports:$ports)"
     # originals
     if lvs_k "build/gds/$c.gds" "$c" "$W/$c.k.orig"; then ok "$c klayout: original matches"

@@ -1,6 +1,7 @@
 // Icarus test bench of the behavioural timing checks of one sehold flop or
 // synchroniser model (views/verilog/sehold.v compiled with
-// -DSEHOLD_BEHAV_CHECKS).  Run by char/check_behav.tcl, which passes
+// -DSEHOLD_BEHAV_CHECKS and -I views/verilog: its checks are sehold_checks.vh).
+// Run by char/check_behav.tcl, which passes
 //   -DCELL=<module> -DLAT=<latency: 1 flop, 2 sync2, 3 sync3>
 // and judges the printed lines: "PHASE <name>" starts a phase; the model
 // prints "SEHOLD_VIOLATION <check> ..."; this bench prints "TBFAIL ..." when Q

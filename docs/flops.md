@@ -5,9 +5,13 @@ Cells: `sehold_acff_x1`, `sehold_tgff_x1`, `sehold_sync2_acff`, `sehold_sync3_ac
 (output), `VDD`, `VSS`. All are positive-edge, no reset, no scan, on the 5.04 um
 template with their own rings (docs/template.md).
 
-Sources: `cells/ff.tcl` (placements, cell procedures), `tcl/route.tcl` (the
+Sources: `cells/ff_styles.tcl` (each style's placements, pins and keep-outs, one
+dict per style read by the flops and the synchronisers), `cells/ff.tcl` (the
+build stages), `tcl/route.tcl` (the
 router that wires them), `cdl/<cell>.cdl` (hand-written schematics),
-`views/verilog/sehold.v` (models).
+`views/verilog/sehold.v` (models; their behavioural timing checks are
+`views/verilog/sehold_checks.vh`, their specify numbers the generated
+`views/verilog/sehold_specify.vh`).
 
 ## ACFF (`sehold_acff_x1`)
 
@@ -64,7 +68,7 @@ time; it only fights an NMOS path, which the same sweep showed safe up to 0.74.
 
 ## Layout method
 
-Each cell is described in `cells/ff.tcl` as two device rows of diffusion
+Each flop style is described in `cells/ff_styles.tcl` as two device rows of diffusion
 chains (`{k0 w {net gate net gate net ...}}`), every transistor a Magic
 `sg13_lv_nmos`/`sg13_lv_pmos` generator instance (nf = 1) on the 0.51 um
 contact-column grid. A chain shares diffusion and must have one width (a
@@ -122,7 +126,7 @@ a latch is never written against its own keeper. Widths: the kit's minimum
 logic sizing of this template (NMOS 0.42, PMOS 0.55: the same as the ACFF's
 input inverters), X1 output.
 
-Placement (`cells/ff.tcl`, `tgff_rows`): the input inverter, master TG, master
+Placement (`cells/ff_styles.tcl`, the `tgff` style's `rows`): the input inverter, master TG, master
 keeper and I1 share one diffusion chain per row (columns 0-5), the clock
 inverters sit in 7-9 with the CLK pad on the clock column 10 (CLK pin
 x = 5.76, between the rows), the slave chain in 12-16 and the output inverter
@@ -170,7 +174,7 @@ and in a synchroniser the next stage's input). Widening the loop devices
 raises gm faster than the total capacitance as long as the fixed load is a
 large part of it, so the first stage is widened as far as the template lets
 the device chains grow without changing the placement (a chain with a band
-contact is capped at NMOS 0.44 / PMOS 0.83 um; `cells/ff.tcl`). Later stages
+contact is capped at NMOS 0.44 / PMOS 0.83 um; `cells/ff.tcl`; the widths: `SYNC_FIRST` in `cells/sync.tcl`). Later stages
 keep the flop's widths (they see a full clock period to settle).
 
 Measured, not assumed: `bench/meta/meta.tcl` (same method and fit as

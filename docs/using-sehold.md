@@ -19,7 +19,7 @@ gate (`docs_example_runs`), so it stays correct.
 | timing | `views/lib/sehold_tt_1p20V_27C.lib` (and the other corners in `views/lib/`) |
 | layout | `build/gds/sehold.gds` (all cells; rebuilt by `make`) |
 | schematics for LVS | `build/cdl/<cell>.cdl` (one file per cell) |
-| simulation models | `views/verilog/sehold.v` |
+| simulation models | `views/verilog/sehold.v`, which includes `sehold_specify.vh` and `sehold_checks.vh` of its folder: put it on the include path (`iverilog -g2012 -I sehold/views/verilog ...`, `+incdir+sehold/views/verilog` elsewhere) |
 
 Read the tech LEF first, then both sehold LEFs, in that order:
 

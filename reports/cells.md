@@ -5,7 +5,7 @@ then `tclsh bench/cells/report.tcl`). Do not edit: numbers come from the run, re
 
 - Netlists: sehold cells from build/spice/<cell>.pex.spice (Magic C extraction of the built
   layout); kit cells Magic-extracted from the kit GDS in the same run with the same extraction
-  commands (bench/cells/kit_extract.tcl into build/kit/spice/). Extracted sg13_lv_* devices get
+  commands (tcl/kit_extract.tcl into build/kit/). Extracted sg13_lv_* devices get
   `pre_layout=0` so the model adds no estimated parasitics on top of the extracted ones.
 - Corner: mos_tt (cornerMOSlv.lib), VDD 1.20 V, 27 C, ngspice, `.option reltol=1e-4`.
 - Area: LEF SIZE (sehold: views/lef/sehold.lef, 5.04 um rows; kit: sg13g2_stdcell.lef, 3.78 um rows).

@@ -5,24 +5,24 @@ Corner: tt, 1.2 V, 27 C.
 
 | cell | area (um2) | CLK->Q rise / fall (ps) | setup rise / fall (ps) | hold rise / fall (ps) | CLK cap (fF) | clock energy per edge, D held: cell / + CLK pin (fJ) | leakage mean / max (nW) |
 |---|---|---|---|---|---|---|---|
-| sehold_acff_x1 | 55.200 | 235.7 / 211.9 | 449.5 / 411.4 | -163.6 / -137.3 | 3.69 | 0.00 / 2.66 | 0.296 / 0.328 |
-| sehold_tgff_x1 | 55.200 | 250.7 / 324.2 | 128.7 / 58.2 | -42.1 / 28.1 | 2.70 | 14.41 / 16.36 | 0.338 / 0.382 |
-| sehold_sync2_acff | 100.800 | 267.4 / 233.0 | 432.0 / 403.6 | -190.2 / -157.9 | 9.23 | 0.00 / 6.65 | 0.540 / 0.584 |
-| sehold_sync3_acff | 146.400 | 276.1 / 240.3 | 428.0 / 399.8 | -196.8 / -160.1 | 14.02 | 0.00 / 10.09 | 0.730 / 0.784 |
-| sehold_sync2_tgff | 100.800 | 270.4 / 358.3 | 101.7 / 17.6 | -41.2 / 61.7 | 6.20 | 32.50 / 36.97 | 0.615 / 0.676 |
-| sehold_sync3_tgff | 146.400 | 275.0 / 362.3 | 97.3 / 13.1 | -38.7 / 66.0 | 9.63 | 46.82 / 53.76 | 0.854 / 0.930 |
-| sg13g2_dfrbp_1 | 41.760 | 192.3 / 187.7 | 164.0 / 146.4 | -22.8 / -33.5 | 3.31 | 10.79 / 13.18 | 0.583 / 0.695 |
-| sg13g2_dfrbpq_1 | 38.880 | 165.8 / 173.5 | 167.2 / 144.9 | -33.9 / -37.1 | 3.31 | 10.78 / 13.17 | 0.521 / 0.611 |
+| sehold_acff_x1 | 55.642 | 235.7 / 211.9 | 449.5 / 411.4 | -163.6 / -137.3 | 3.69 | 0.00 / 2.66 | 0.296 / 0.328 |
+| sehold_tgff_x1 | 55.642 | 250.7 / 324.2 | 128.7 / 58.2 | -42.1 / 28.1 | 2.70 | 14.41 / 16.36 | 0.338 / 0.382 |
+| sehold_sync2_acff | 101.606 | 267.4 / 233.0 | 432.0 / 403.6 | -190.2 / -157.9 | 9.23 | -0.00 / 6.65 | 0.540 / 0.584 |
+| sehold_sync3_acff | 147.571 | 276.1 / 240.3 | 428.0 / 399.8 | -196.8 / -160.1 | 14.02 | 0.00 / 10.09 | 0.730 / 0.784 |
+| sehold_sync2_tgff | 101.606 | 270.4 / 358.3 | 101.7 / 17.6 | -41.2 / 61.7 | 6.20 | 32.50 / 36.97 | 0.615 / 0.676 |
+| sehold_sync3_tgff | 147.571 | 275.0 / 362.3 | 97.3 / 13.1 | -38.7 / 66.0 | 9.63 | 46.82 / 53.76 | 0.854 / 0.930 |
+| sg13g2_dfrbp_1 | 52.618 | 192.3 / 187.7 | 164.0 / 146.4 | -22.8 / -33.5 | 3.31 | 10.79 / 13.18 | 0.583 / 0.695 |
+| sg13g2_dfrbpq_1 | 48.989 | 165.8 / 173.5 | 167.2 / 144.9 | -33.9 / -37.1 | 3.31 | 10.78 / 13.17 | 0.521 / 0.611 |
 
 ## Goal check: sehold_acff_x1 against sg13g2_dfrbp_1
 
 - CLK->Q (worse of rise/fall): 235.74 ps against 192.27 ps: MISSES the goal (sehold_acff_x1 <= sg13g2_dfrbp_1).
 - clock energy per edge, cell + CLK pin: 2.66 fJ against 13.18 fJ: meets the goal (sehold_acff_x1 <= sg13g2_dfrbp_1).
-- area: 55.20 um2 against 41.76 um2: MISSES the goal (sehold_acff_x1 <= sg13g2_dfrbp_1).
+- area: 55.64 um2 against 52.62 um2: MISSES the goal (sehold_acff_x1 <= sg13g2_dfrbp_1).
 
 ## Method
 
-- Netlists: Magic C-extracted layout (`build/spice/CELL.pex.spice`); the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 extracted by Magic from the kit GDS at build time into `build/kitff/` (read, never copied into the repository). `pre_layout=0` on every extracted device. Kit cells: RESET_B tied to VDD (inactive), Q_N open.
+- Netlists: Magic C-extracted layout (`build/spice/CELL.pex.spice`); the kit's sg13g2_dfrbp_1 and sg13g2_dfrbpq_1 extracted by Magic from the kit GDS at build time into `build/kit/` (tcl/kit_extract.tcl; read, never copied into the repository). `pre_layout=0` on every extracted device. Kit cells: RESET_B tied to VDD (inactive), Q_N open.
 - Drive and load (timing): CLK pin from an extracted sehold_inv_x2 and D from an extracted sehold_inv_x1, each fed by a tanh source with 50 ps 20-80 % edges; Q loaded by four sehold_inv_x1 inputs (FO4 of X1). ngspice 45, mos_tt, reltol 1e-4, trap, max step 5 ps.
 - CLK->Q: CLK pin 50 % to Q 50 %, D set 1 ns before the edge. A synchroniser's Q follows D after N edges (N = 2, 3); its CLK->Q is timed from the last of them.
 - Setup / hold: the D-to-CLK offset (at the pins, 50 % to 50 %) where the timing metric rises 10 % over its nominal value, bisected to 0.05 ps; setup positive = D before CLK, hold positive = D held after CLK (hold rise / fall name the D edge after CLK, as Liberty keys hold: D goes to the other value 1 ns before the edge and back at the hold offset). The metric is CLK->Q for a flop. For a synchroniser Q moves N - 1 cycles later, so the metric is the first stage's own: CLK to its slave latch's nodes differing by VDD/2 (found by topology in the extracted netlist).

@@ -156,8 +156,8 @@ Relative differences are (sehold - kit) / kit.
 
 ## Calibration: this characteriser on kit cells
 
-sg13g2_inv_1 and sg13g2_dfrbp_1 are Magic-extracted from the kit GDS into build/char/kit/ at run time
-(char/kit_extract.tcl) and characterised by char/char.tcl on the kit's own table indices (`-index kit`,
+sg13g2_inv_1 and sg13g2_dfrbp_1 are Magic-extracted from the kit GDS into build/kit/ at run time
+(tcl/kit_extract.tcl) and characterised by char/char.tcl on the kit's own table indices (`-index kit`,
 RESET_B tied high), then compared point by point with the kit's Liberty.
 Error of a table: over all points, |ours - kit| / |kit| (mean and max) and |ours - kit| (mean and max).
 Constraint values cross zero, so only their absolute error is meaningful.
