@@ -41,8 +41,10 @@ namespace eval limits {
     variable LOGIC_STEP 0.10  ;# a logic level's distance from its rail (0.1 VDD) times 1 +- 0.10 -> 0.89 / 0.91, 0.11 / 0.09 VDD
     variable LAND_TIE 1e-5    ;# the simulated level must sit within 1e-5 VDD of the intended one (ngspice prints 6 digits)
     variable LAND_LEAK 1e-4   ;# and the current within 0.01 % of the intended one
-    variable TIE_CELLS {sehold_tiehi 1 sehold_tielo 0}
-    variable LEAK_CELLS {sehold_fill_1 sehold_fill_2 sehold_fill_4 sehold_tap}
+    # every tie cell with its level, every fill and tap cell: the manifest's
+    # (cells/cells.tcl, sourced with run_sim.tcl)
+    variable TIE_CELLS [concat {*}[lmap c [manifest::cells -kind tie] { list $c [dict get [manifest::get $c function] Y] }]]
+    variable LEAK_CELLS [manifest::cells -kind fill,tap]
     variable LOGIC_CELLS {sehold_inv_x1 sehold_buf_x2}
     variable LAND_LOGIC 1e-5  ;# a planted sample must sit within 1e-5 VDD of the intended level
     # run_sim's logic sample line: "ok   vector 0 in A=0: Y = 1.2000 V -> 1, Verilog 1"

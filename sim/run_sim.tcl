@@ -34,8 +34,9 @@
 namespace eval runsim {
     variable here [file dirname [file normalize [info script]]]
     variable REPO [file dirname $here]
-    # corner -> model section, VDD (V), temperature (C)
-    variable CORNERS {tt {mos_tt 1.20 27.0} ss {mos_ss 1.08 125.0}}
+    # corner -> model section, VDD (V), temperature (C): the gate's check
+    # corners of the one corner table (tcl/corners.tcl CHECK_TEMP, SUPPLY)
+    variable CORNERS {}
     variable PERIOD 2.0e-9         ;# s per vector
     variable SAMPLE_BEFORE 0.2e-9  ;# sample this long before the next edge
     variable RAMP 20e-12           ;# PWL ramp into the driver inverter
@@ -55,6 +56,8 @@ namespace eval runsim {
 source [file join $runsim::REPO tcl spice.tcl]
 source [file join $runsim::REPO tcl icarus.tcl]
 source [file join $runsim::REPO tcl manifest.tcl]
+source [file join $runsim::REPO tcl corners.tcl]
+dict for {p t} $corners::CHECK_TEMP { dict set runsim::CORNERS $p [list mos_$p [corners::supply $p] $t] }
 
 # bad input or a tool error: exit 2 with "run_sim: ERROR: <msg>"
 proc runsim::bad {msg} { return -code error -errorcode {SEHOLD BAD} $msg }
