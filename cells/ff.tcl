@@ -77,11 +77,11 @@ proc sehold::ff_keep {st p {x ""}} {
 }
 
 # x of the Q pin when the style's Q column is shifted right by OFF columns:
-# the first 0.48 um grid line at or right of the column.
+# the first site grid line (SITE_W, tcl/template.tcl) at or right of the column.
 proc sehold::ff_q_x {st off} {
-    variable F_PITCH
+    variable F_PITCH; variable SITE_W
     set qx [expr {[dict get $st x0] + ($off + [dict get $st pins Q col]) * $F_PITCH}]
-    return [expr {ceil($qx / 0.48) * 0.48}]
+    return [expr {ceil($qx / $SITE_W) * $SITE_W}]
 }
 
 # ---------------------------------------------------------------------------

@@ -28,11 +28,12 @@ proc sehold::sync_sizing {style} {
 }
 
 proc sehold::sync {name nsites style nstages} {
+    variable SITE_W
     set st [ff_style $name synchroniser $style]
     if {![string is integer -strict $nstages] || $nstages < 2} { fail "$name: stages '$nstages' must be an integer >= 2" }
     set sizing [sync_first_widths $name $style $st]
     set qx [ff_q_x $st [expr {($nstages-1) * [dict get $st cols]}]]
-    set need [expr {int(ceil(($qx + 0.48) / 0.48 - 1e-9))}]
+    set need [expr {int(ceil(($qx + $SITE_W) / $SITE_W - 1e-9))}]
     if {$nsites < $need} { fail "$name: $nsites sites are too narrow for $nstages $style stages (need $need)" }
     ff_build $name $nsites [dict create x0 [dict get $st x0] rows [sync_rows $st $nstages $sizing] \
         pins [sync_pins $st $nstages $qx] keep [sync_keep $st $nstages $qx] \
@@ -147,12 +148,12 @@ proc sehold::sync_clock_join {st nstages} {
 # other, its own nets (those no earlier stage has) in the flop's routing
 # order.
 proc sehold::sync_regions {st nstages nsites sizing} {
-    variable F_PITCH
+    variable F_PITCH; variable SITE_W
     set dx [dict get $st pins D x]; set cols [dict get $st cols]
     set seen {}; set regions {}
     for {set s 1} {$s <= $nstages} {incr s} {
         set xa [expr {$s == 1 ? 0 : $dx + ($s-1) * $cols * $F_PITCH + 0.15}]
-        set xb [expr {$s == $nstages ? $nsites * 0.48 : $dx + $s * $cols * $F_PITCH + 0.15}]
+        set xb [expr {$s == $nstages ? $nsites * $SITE_W : $dx + $s * $cols * $F_PITCH + 0.15}]
         set own {}
         foreach n [sync_nets [sync_stage_rows $st $s $nstages $sizing]] {
             if {$n ni $seen} { lappend own $n; lappend seen $n }
